@@ -62,12 +62,12 @@ xm5b   pb   ya   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.5
 xm6a   ya   ya   pa   vdd  sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 ad=64.96 as=64.96 pd=448.58 ps=448.58
 xm6b   x    ya   pb   vdd  sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 ad=64.96 as=64.96 pd=448.58 ps=448.58
 
-* second stage, 44..49 uA at tt (34..38 ss_cold, 59..64 ff_hot_lv)
-* Low-Vt keeps x high enough at ss_cold. Wide enough for Vdsat7 of 0.16 V
-* at ff_hot_lv with out at 1.4 V, yet Vsg7 (0.34 V there) still holds
-* Vsd5 + Vdsat6 on x.
+* second stage, about 43 uA at tt (33 ss_cold, 63 fs_hot_lv)
+* Low-Vt keeps x high enough at ss_cold. M8 at 14 um holds Vdsat7 near
+* 0.16 V at fs_hot_lv with out at 1.4 V (56 mV of margin), yet Vsg7 (0.31 V
+* there) still holds Vsd5 + Vdsat6 on x.
 xm7    out  x    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xm8    out  vb8  vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm8    out  vb8  vss  vss  sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * indirect compensation into the fold node under x, bottom plate on out
 xcc    foldb out  sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -75,11 +75,5 @@ xcc    foldb out  sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * x to vdd: slows the output loop so the fold pole damps it, and holds
 * the output device's gate to its source at high frequency
 xcx    x    vdd  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-
-* estimated wire loads
-cwx    x     vss 10f
-cwfa   folda vss 20f
-cwfb   foldb vss 20f
-cwo    out   vss 30f
 
 .ends csa_opamp
