@@ -1,0 +1,346 @@
+# ---------------------------------------------------------------------------
+# csa_trimdac.tcl  layout of the 5-bit trim DAC
+# ---------------------------------------------------------------------------
+# Coordinates are in um. The block's origin is its lower-left corner.
+
+namespace eval csa_trimdac {
+    # unit cell
+    variable wu 35.7
+    variable hu 3.6
+    variable xs 16.615
+    variable xp 34.365
+    variable yo 2.65
+    variable lane {-0.98 -1.45 -1.92 -2.39}
+
+    # array: 3 x 19 units in a ring of dummies
+    variable ncol 5
+    variable nrow 21
+
+    # bus x in an active column
+    variable bus
+    array set bus {
+        vdd 0.325 vss 2 trim0 4 trimb0 6 trim1 8 trimb1 10 trim2 12 trimb2 14
+        trim3 16 trimb3 18 trim4 20 trimb4 22 ib 24 folda 26 foldb 28
+    }
+
+    # tracks
+    variable north {ib 78.4 folda 78.9 foldb 79.4}
+    variable south {vss -2.6 trim0 -3.1 trimb0 -3.6 trim1 -4.1 trimb1 -4.6
+        trim2 -5.1 trimb2 -5.6 trim3 -6.1 trimb3 -6.6 trim4 -7.1 trimb4 -7.6}
+
+    # rings (centre lines)
+    variable nring {-1.2 -1.2 179.7 76.8}
+    variable pring {-3.5 -15.3 182.0 80.8}
+
+    # inverters
+    variable yp -9.8
+    variable yn -13.0
+
+    # block offset
+    variable ox 3.95
+    variable oy 16.9
+
+    # Active units, top row first: 4 3 2 1 0 bits, O offset unit (xu31),
+    # R reference, D dummy. Point-symmetric about the centre unit.
+    variable map {
+        3R4 R4R 4R3 R24 14R 3R4 43R R42 RDR
+        0RO
+        RDR 24R R34 4R3 R41 4R2 4R3 R4R 4R3
+    }
+}
+
+# paint a box, um
+proc csa_trimdac::rect {layer x1 y1 x2 y2} {
+    variable ox
+    variable oy
+    set c {}
+    foreach v [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]] {
+        lappend c [format %.3fum [expr {round($v * 200) / 200.0}]]
+    }
+    box values {*}$c
+    paint $layer
+}
+
+# square centred on x y
+proc csa_trimdac::sq {layer x y a} {
+    set h [expr {$a / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias with their pads
+proc csa_trimdac::mcon {x y} {
+    sq m1 $x $y 0.35
+    sq mcon $x $y 0.17
+}
+proc csa_trimdac::via1 {x y} {
+    sq m1 $x $y 0.32
+    sq m2 $x $y 0.32
+    sq via1 $x $y 0.26
+}
+proc csa_trimdac::via2 {x y} {
+    sq m2 $x $y 0.38
+    sq m3 $x $y 0.34
+    sq via2 $x $y 0.28
+}
+proc csa_trimdac::via3 {x y} {
+    sq m3 $x $y 0.38
+    sq m4 $x $y 0.34
+    sq via3 $x $y 0.32
+}
+
+# kit device with its origin at x y
+proc csa_trimdac::dev {name gen x y args} {
+    variable ox
+    variable oy
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [expr {$x + $ox}]um [expr {$y + $oy}]um
+    identify $name
+    select clear
+}
+
+# tap ring on a centre-line rectangle
+proc csa_trimdac::ring {diff cont x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        set v [expr {$a == $c}]
+        foreach {layer lo hi} {
+            $diff -0.45 0.45  li -0.3 0.3  $cont -0.3 -0.13  mcon 0.05 0.22  m1 -0.04 0.31
+        } {
+            set layer [subst $layer]
+            set e [expr {$layer eq "m1" || $layer eq "li" ? 0.3 : ($layer eq $diff ? 0.45 : 0.2)}]
+            if {$v} {
+                rect $layer [expr {$a + $lo}] [expr {$b - $e}] [expr {$a + $hi}] [expr {$d + $e}]
+            } else {
+                rect $layer [expr {$a - $e}] [expr {$b + $lo}] [expr {$c + $e}] [expr {$b + $hi}]
+            }
+        }
+    }
+}
+
+# pin: met3 pad on a met2 riser
+proc csa_trimdac::pin {name x y} {
+    variable ox
+    variable oy
+    via2 $x $y
+    sq m3 $x $y 0.6
+    box values [expr {$x + $ox - 0.3}]um [expr {$y + $oy - 0.3}]um [expr {$x + $ox + 0.3}]um [expr {$y + $oy + 0.3}]um
+    label $name c m3
+    port make
+}
+
+# ---------------------------------------------------------------------------
+# unit cell: source stack, switch pair, mid node, drops to the lanes
+# ---------------------------------------------------------------------------
+proc csa_trimdac::unit {} {
+    variable wu
+    variable hu
+    variable xs
+    variable xp
+    variable yo
+    variable lane
+    variable ox
+    variable oy
+    set sox $ox
+    set soy $oy
+    set ox 0
+    set oy 0
+    load csa_trimdac_unit
+    dev src sky130_fd_pr__pfet_01v8 $xs $yo w 1 l 16 nf 2 guard 0 botc 0
+    dev sw sky130_fd_pr__pfet_01v8 $xp $yo w 1 l 0.5 nf 2 guard 0 botc 0
+    rect nwell 0 0 $wu $hu
+
+    # gate bridge
+    rect m1 [expr {$xs - 0.2}] [expr {$yo + 0.525}] [expr {$xs + 0.2}] [expr {$yo + 0.755}]
+
+    # mid: li loop under the a contact
+    set l0 [expr {$yo - 1.06}]
+    set l1 [expr {$yo - 0.89}]
+    rect li [expr {$xs + 16.205}] $l0 [expr {$xs + 16.375}] [expr {$yo - 0.6}]
+    rect li [expr {$xp - 0.085}] $l0 [expr {$xp + 0.085}] [expr {$yo - 0.6}]
+    rect li [expr {$xs + 16.205}] $l0 [expr {$xp + 0.085}] $l1
+
+    # drops: a, sela, selb, b
+    foreach {x1 x2 k} [list \
+            [expr {$xp - 0.905}] [expr {$xp - 0.675}] 0 \
+            [expr {$xp - 0.48}] [expr {$xp - 0.31}] 1 \
+            [expr {$xp + 0.31}] [expr {$xp + 0.48}] 2 \
+            [expr {$xp + 0.675}] [expr {$xp + 0.905}] 3] {
+        set yl [expr {$yo + [lindex $lane $k] - 0.13}]
+        set top [expr {$k == 1 || $k == 2 ? $yo + 0.6 : $yo}]
+        rect m1 $x1 $yl $x2 $top
+    }
+    set ox $sox
+    set oy $soy
+}
+
+# ---------------------------------------------------------------------------
+# the DAC
+# ---------------------------------------------------------------------------
+proc csa_trimdac_draw {} {
+    namespace eval csa_trimdac {
+        unit
+        load csa_trimdac
+
+        # --- unit array
+        set rows [lreverse $map]
+        for {set r 0} {$r < $nrow} {incr r} {
+            for {set c 0} {$c < $ncol} {incr c} {
+                set x [expr {$c * $wu}]
+                set y [expr {$r * $hu}]
+                if {$r == 0 || $c == 0 || $r == $nrow - 1 || $c == $ncol - 1} {
+                    set t D
+                } else {
+                    set t [string index [lindex $rows [expr {$r - 1}]] [expr {$c - 1}]]
+                }
+                getcell csa_trimdac_unit child 0 0 parent [expr {$x + $ox}]um [expr {$y + $oy}]um
+                select clear
+
+                # lane nets: a sela selb b
+                switch -- $t {
+                    D {set nets {vdd vdd vdd vdd}}
+                    R {set nets {ib vss vdd ib}}
+                    O {set nets {folda vdd vss foldb}}
+                    default {set nets [list folda trimb$t trim$t foldb]}
+                }
+                set ends [list [expr {$xp - 0.675}] [expr {$xp - 0.31}] [expr {$xp + 0.48}] [expr {$xp + 0.905}]]
+                foreach net $nets yl $lane xe $ends {
+                    set bx [expr {$x + $bus($net)}]
+                    set yy [expr {$y + $yo + $yl}]
+                    rect m1 [expr {$bx - 0.16}] [expr {$yy - 0.13}] [expr {$x + $xe}] [expr {$yy + 0.13}]
+                    via1 $bx $yy
+                }
+                # source to vdd
+                via1 [expr {$x + $bus(vdd)}] [expr {$y + $yo - 0.18}]
+                if {$t eq "D"} {
+                    # gate, top and mid tied to vdd too
+                    rect m1 [expr {$x + 0.21}] [expr {$y + $yo + 0.1}] [expr {$x + 0.6}] [expr {$y + $yo + 0.755}]
+                    set yl [expr {$y + $yo + [lindex $lane 0]}]
+                    rect m1 [expr {$x + $xs - 0.115}] $yl [expr {$x + $xs + 0.115}] [expr {$y + $yo - 0.6}]
+                    rect m1 [expr {$x + $xs + 16.175}] $yl [expr {$x + $xs + 16.405}] [expr {$y + $yo - 0.6}]
+                } else {
+                    via1 [expr {$x + $bus(ib)}] [expr {$y + $yo + 0.64}]
+                }
+            }
+        }
+
+        # --- n-well and its tap ring
+        lassign $nring nx1 ny1 nx2 ny2
+        rect nwell [expr {$nx1 - 0.75}] [expr {$ny1 - 0.75}] [expr {$nx2 + 0.75}] [expr {$ny2 + 0.75}]
+        ring nsd nsc {*}$nring
+        set vn [expr {$ny2 + 0.135}]
+        set vs [expr {$ny1 + 0.135}]
+
+        # --- column buses
+        set top [expr {$nrow * $hu}]
+        for {set c 0} {$c < $ncol} {incr c} {
+            set x0 [expr {$c * $wu}]
+            set bx [expr {$x0 + $bus(vdd)}]
+            rect m2 [expr {$bx - 0.13}] $vs [expr {$bx + 0.13}] $vn
+            via1 $bx $vs
+            via1 $bx $vn
+            if {$c == 0 || $c == $ncol - 1} continue
+            foreach {net y} $north {
+                set bx [expr {$x0 + $bus($net)}]
+                rect m2 [expr {$bx - 0.13}] 0 [expr {$bx + 0.13}] $y
+                via1 $bx $y
+            }
+            foreach {net y} $south {
+                set bx [expr {$x0 + $bus($net)}]
+                rect m2 [expr {$bx - 0.13}] $y [expr {$bx + 0.13}] $top
+                via1 $bx $y
+            }
+        }
+
+        # --- north tracks
+        # folda runs 0.5 um short in its buses and long in its riser;
+        # its track is 1 um longer so both nets have the same length.
+        set c1 $wu
+        set c3 [expr {($ncol - 2) * $wu}]
+        array set north_at $north
+        set ya $north_at(folda)
+        set yb $north_at(foldb)
+        set yi $north_at(ib)
+        rect m1 [expr {$c1 + $bus(folda) - 0.66}] [expr {$ya - 0.13}] [expr {$c3 + $bus(folda) + 0.66}] [expr {$ya + 0.13}]
+        rect m1 [expr {$c1 + $bus(foldb) - 0.16}] [expr {$yb - 0.13}] [expr {$c3 + $bus(foldb) + 0.16}] [expr {$yb + 0.13}]
+        rect m1 [expr {$c1 + $bus(ib) - 0.16}] [expr {$yi - 0.13}] 161.6 [expr {$yi + 0.13}]
+
+        # --- p-substrate tap ring
+        lassign $pring px1 py1 px2 py2
+        ring psd psc {*}$pring
+
+        # --- north pins
+        set yt 81.9
+        foreach {net x y0} [list vss 12 [expr {$py2 + 0.135}] vdd 20 $vn \
+                ib 100.6 $yi folda 102.2 $ya foldb 103.2 $yb] {
+            via1 $x $y0
+            rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yt
+            pin $net $x $yt
+        }
+
+        # --- gate line capacitor over the east dummy column
+        dev cgate sky130_fd_pr__cap_mim_m3_1 160 68.5 w 16 l 16
+        # top plate: met4 out, landing 1.4 um clear of the capacitor
+        rect m4 159.6 76.0 160.4 78.45
+        via3 160.0 78.25
+        rect m3 159.75 77.95 161.05 78.7
+        via2 160.75 78.4
+        rect m2 160.56 78.2 161.5 78.6
+        via1 161.25 $yi
+        # bottom plate to the ring
+        via2 168.0 76.2
+        rect m2 167.87 76.2 168.13 $vn
+        via1 168.0 $vn
+
+        # --- bit inverters
+        array set south_at $south
+        set ys [expr {$py1 + 0.135}]
+        for {set k 0} {$k < 5} {incr k} {
+            set x [expr {4 + 6 * $k}]
+            dev invp$k sky130_fd_pr__pfet_01v8 $x $yp w 0.42 l 0.15 nf 1
+            dev invn$k sky130_fd_pr__nfet_01v8 $x $yn w 0.42 l 0.15 nf 1
+            # sources to the rings
+            rect li [expr {$x + 0.135}] [expr {$yp - 0.085}] [expr {$x + 0.875}] [expr {$yp + 0.085}]
+            rect li [expr {$x + 0.135}] [expr {$yn - 0.085}] [expr {$x + 0.875}] [expr {$yn + 0.085}]
+            # p ring to vdd
+            mcon [expr {$x + 0.5}] [expr {$yp + 1.04}]
+            rect m1 [expr {$x + 0.34}] [expr {$yp + 1.04}] [expr {$x + 0.66}] [expr {$yp + 1.44}]
+            via1 [expr {$x + 0.5}] [expr {$yp + 1.44}]
+            rect m2 [expr {$x + 0.37}] [expr {$yp + 1.44}] [expr {$x + 0.63}] $vs
+            via1 [expr {$x + 0.5}] $vs
+            # n ring to vss
+            mcon [expr {$x + 0.5}] [expr {$yn - 0.995}]
+            rect m1 [expr {$x + 0.34}] $ys [expr {$x + 0.66}] [expr {$yn - 0.995}]
+            # gates
+            rect m1 [expr {$x - 0.145}] [expr {$yn + 0.5}] [expr {$x + 0.145}] [expr {$yp - 0.5}]
+            set yg [expr {($yp + $yn) / 2.0 - 0.1}]
+            rect m1 [expr {$x - 0.145}] [expr {$yg - 0.13}] [expr {$x + 1.46}] [expr {$yg + 0.13}]
+            via1 [expr {$x + 1.3}] $yg
+            # trim: pin, gates, track
+            set yt $south_at(trim$k)
+            rect m2 [expr {$x + 1.17}] -16.6 [expr {$x + 1.43}] $yt
+            via1 [expr {$x + 1.3}] $yt
+            rect m1 [expr {$x + 1.14}] [expr {$yt - 0.13}] [expr {$c3 + $bus(trim$k) + 0.16}] [expr {$yt + 0.13}]
+            pin trim$k [expr {$x + 1.3}] -16.6
+            # trimb: drains, track
+            set yt $south_at(trimb$k)
+            via1 [expr {$x - 0.22}] $yn
+            via1 [expr {$x - 0.22}] $yp
+            rect m2 [expr {$x - 0.35}] $yn [expr {$x - 0.09}] $yt
+            via1 [expr {$x - 0.22}] $yt
+            rect m1 [expr {$x - 0.38}] [expr {$yt - 0.13}] [expr {$c3 + $bus(trimb$k) + 0.16}] [expr {$yt + 0.13}]
+        }
+        # vss track to the ring
+        set yt $south_at(vss)
+        rect m1 [expr {$c1 + $bus(vss) - 0.16}] [expr {$yt - 0.13}] [expr {$px2 + 0.2}] [expr {$yt + 0.13}]
+    }
+}
+
+if {![info exists ::csa_core_build]} {
+    csa_trimdac_draw
+    file mkdir build/layout
+    gds write build/layout/csa_trimdac.gds
+    quit -noprompt
+}
