@@ -162,6 +162,12 @@ proc csa_trimdac::unit {} {
     rect li [expr {$xp - 0.085}] $l0 [expr {$xp + 0.085}] [expr {$yo - 0.6}]
     rect li [expr {$xs + 16.205}] $l0 [expr {$xp + 0.085}] $l1
 
+    # well tap under the lanes, tied by li to the source
+    rect nsd 1.0 [expr {$yo - 1.75}] 30.0 [expr {$yo - 1.25}]
+    rect nsc 1.2 [expr {$yo - 1.585}] 29.8 [expr {$yo - 1.415}]
+    rect li 0.24 [expr {$yo - 1.6}] 29.8 [expr {$yo - 1.4}]
+    rect li 0.24 [expr {$yo - 1.6}] 0.41 [expr {$yo - 0.6}]
+
     # drops: a, sela, selb, b
     foreach {x1 x2 k} [list \
             [expr {$xp - 0.905}] [expr {$xp - 0.675}] 0 \
@@ -216,7 +222,7 @@ proc csa_trimdac_draw {} {
                 via1 [expr {$x + $bus(vdd)}] [expr {$y + $yo - 0.18}]
                 if {$t eq "D"} {
                     # gate, top and mid tied to vdd too
-                    rect m1 [expr {$x + 0.21}] [expr {$y + $yo + 0.1}] [expr {$x + 0.6}] [expr {$y + $yo + 0.755}]
+                    rect m1 [expr {$x + 0.165}] [expr {$y + $yo - 0.34}] [expr {$x + 0.6}] [expr {$y + $yo + 0.755}]
                     set yl [expr {$y + $yo + [lindex $lane 0]}]
                     rect m1 [expr {$x + $xs - 0.115}] $yl [expr {$x + $xs + 0.115}] [expr {$y + $yo - 0.6}]
                     rect m1 [expr {$x + $xs + 16.175}] $yl [expr {$x + $xs + 16.405}] [expr {$y + $yo - 0.6}]
@@ -304,6 +310,9 @@ proc csa_trimdac_draw {} {
             # sources to the rings
             rect li [expr {$x + 0.135}] [expr {$yp - 0.085}] [expr {$x + 0.875}] [expr {$yp + 0.085}]
             rect li [expr {$x + 0.135}] [expr {$yn - 0.085}] [expr {$x + 0.875}] [expr {$yn + 0.085}]
+            # spare gate pads to minimum area
+            rect m1 [expr {$x - 0.145}] [expr {$yp + 0.415}] [expr {$x + 0.145}] [expr {$yp + 0.75}]
+            rect m1 [expr {$x - 0.145}] [expr {$yn - 0.7}] [expr {$x + 0.145}] [expr {$yn - 0.37}]
             # p ring to vdd
             mcon [expr {$x + 0.5}] [expr {$yp + 1.04}]
             rect m1 [expr {$x + 0.34}] [expr {$yp + 1.04}] [expr {$x + 0.66}] [expr {$yp + 1.44}]
