@@ -37,7 +37,7 @@ namespace eval csa_trimdac {
     variable yn -13.0
 
     # block offset
-    variable ox 3.95
+    variable ox 4.075
     variable oy 16.9
 
     # Active units, top row first: 4 3 2 1 0 bits, O offset unit (xu31),
