@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # csa_trimdac.tcl  layout of the 5-bit trim DAC
 # ---------------------------------------------------------------------------
-# Coordinates are in um. The block's origin is its lower-left corner.
+# Coordinates are in um from the array's lower-left corner; the offset ox, oy
+# puts the block's lower-left corner at the origin.
 
 namespace eval csa_trimdac {
     # unit cell
@@ -163,6 +164,7 @@ proc csa_trimdac::unit {} {
     rect li [expr {$xs + 16.205}] $l0 [expr {$xp + 0.085}] $l1
 
     # well tap under the lanes, tied by li to the source
+    # The ring alone leaves the middle rows beyond the 15 um latch-up reach (LU.3).
     rect nsd 1.0 [expr {$yo - 1.75}] 30.0 [expr {$yo - 1.25}]
     rect nsc 1.2 [expr {$yo - 1.585}] 29.8 [expr {$yo - 1.415}]
     rect li 0.24 [expr {$yo - 1.6}] 29.8 [expr {$yo - 1.4}]
