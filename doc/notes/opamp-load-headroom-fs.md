@@ -1,0 +1,40 @@
+# Op-amp load headroom at the fast-PMOS skew
+
+## Failure
+
+At `fs_hot_lv` (slow NMOS, fast PMOS, 105 C, 1.62 V, low resistors) the headroom bench,
+`signoff sim signoff/csa_schematic.toml headroom --corner fs_hot_lv` on the schematic, gives the self-cascode
+load 17 mV (M6A), 9 mV (M6B) and 38 mV (M5B) above Vdsat, the fold sinks 46 mV, and xmpc, the source of the
+fold cascodes' gate line vcn, -26 mV: it is in triode. PSRR at 1 MHz is 35.7 dB there against 41.5 dB or more
+elsewhere, and the loop gain at 100 Hz falls to 48 dB. Every binding row is still met at that corner.
+
+## Cause
+
+The low-Vt threshold is 0.16 V there. On the diode side the margins of M5A and M6A add up to
+Vsg5 - Vdsat5 - Vdsat6, which is about Vth5 - Vdsat6 = 0.16 - 0.07 V, under the 0.1 V two margins of 50 mV
+need. On the output side M5B and M6B share Vsg7 - Vdsat5 - Vdsat6 = 0.32 - 0.16 - 0.07 V, and Vsg7 cannot rise
+without Vdsat7 rising, which the output device's own margin at out = 1.4 V and 1.62 V forbids (0.22 V of Vsd7).
+The fold sits at 0.72 V there, so vcn is 1.40 V and xmpc, mirrored from the standard-Vt `ib` diode with
+Vdsat 0.25 V, has no room under vdd.
+
+## Attempts
+
+1. Resizing within the self-cascode (wider M5, narrower M7, M8 at 14 um): the two sums above are set by the
+   thresholds, not the sizes. M8 at 14 um was kept: it lifts the output device from 49 to 56 mV at fs_hot_lv.
+2. Standard-Vt M5, or standard-Vt M7 (160/1 and wider): the standard threshold (near 1 V here) puts x or ya
+   far below what the fold stack needs; M4B went to -84 mV at ff_hot_lv and -143 mV at sf, 105 C, 1.62 V.
+   Not kept.
+3. A different first stage: the mirror moved to the NMOS folding sinks (gates on ya), the PMOS load made of
+   current sources (M5/M6 on a self-cascode replica bias), and xmpc a low-Vt mirror of that replica. Every
+   device of the headroom bench then had 50 mV or more at the five corners and at ff, 105 C, 1.62 V with high
+   resistors (52 mV worst), PSRR at 1 MHz rose to 39.0 dB at fs_hot_lv and the pre-trim offset sigma fell
+   from 1.57 to 1.06 mV. But ya is then set by Vgs3 (1.18 V at ff_hot) and x by vdd - Vsg7 (1.65 V there):
+   the two load cascodes sit at different Vds in weak inversion, their currents differ by 1.7 %, and the
+   systematic offset reached 0.79 mV at ff_hot. The function row (untrimmed, code 16) read 16.5 mV against
+   15 there, so the change was not kept. Lengthening M5 and M6 did not cure it (18.9 mV).
+
+## Status
+
+The op-amp keeps the self-cascode load. The headroom budget stands as a binding row of
+`signoff/csa_schematic.toml` with its figure in `signoff/pending`. A cure needs the NMOS-mirror stage of
+attempt 3 with ya held near x (a diode-side level that follows vdd - Vsg7), which means a new review.
