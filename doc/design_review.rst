@@ -5,109 +5,171 @@ bilby-sense design review record
 1. Scope
 ========
 
-The plan of the current-sense amplifier was reviewed twice before circuit work: once against the
-specification and the budgets (cases F1 to F14), and once more by reading the plan alone (case R1). Each case
-below was worked by hand, not simulated, at review time. The table keeps the failing case, its severity, the
-fix taken into the design, and the test or sign-off run that now covers it. Results of those runs are kept in
-``docs/review.md``.
-
-2. Cases
-========
+Before circuit work the plan of the current-sense amplifier was reviewed twice: once against the
+specification and the budgets (cases F1 to F14), and once more by reading the plan alone (case R1). Those cases
+were worked by hand from the kit's model files, and nothing was simulated at review time. After the first
+circuit was built, its netlists and benches and the three changes of section 3 (C1 to C3) were reviewed again,
+with short benches at crossings beyond the locked corners (cases S1 to S5). Each table gives the failing case,
+its severity, the fix taken into the design or the reason for none, the test or sign-off run that covers the
+case, and that run's result.
 
 The severity is *high* where a binding row of the specification would fail, *medium* where a budget or a
 stretch row would, and *low* where only a measurement would mislead.
 
+The results come from the three runs below. Every one of them simulates the schematic (transistors with
+junction areas and estimated wire loads), so no result is from an extracted layout or from the Verilog-A
+model, which is not built yet. Each result ends with the letter of the run that made it.
+
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 6 34 26 34
+
+   * - Run
+     - Command
+     - Corners
+     - Tree
+   * - A
+     - ``signoff run signoff/csa.toml``, 2026-12-25
+     - tt, ss_cold, ff_hot and ff_hot_lv, the four locked corners of that time
+     - Before fs_hot_lv was locked, before M8 went to 14 um and before the headroom bench listed the
+       op-amp's bias mirrors and the bias legs' cascodes
+   * - T
+     - ``make test``
+     - tt, on stand-in decks and the schematic
+     - The tree of run A
+   * - B
+     - ``signoff run signoff/csa_schematic.toml`` (bench ``headroom``, row ``headroom_budget``), 2026-12-25
+     - tt, ss_cold, ff_hot, ff_hot_lv and fs_hot_lv, the five locked corners
+     - After the changes named for run A
+
+The figures of runs A and T have not been taken again on the tree of run B. Only the headroom figures of
+run B are newer.
+
+2. Cases of the plan
+====================
+
+The cases found in the plan before circuit work are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 18 22
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result
    * - F1
      - A sign-only binary search stops on one side of zero, so the trimmed residual spreads over a whole
        step and one sample in three exceeds 400 uV.
      - high
      - After five decisions the search also measures the code on the other side of zero and keeps the smaller
-       magnitude; the DAC's sign is measured, not assumed.
+       magnitude. The DAC's sign is measured, not assumed.
      - ``tests/test_trim.py`` (synthetic offsets at +-(k + 0.1) and +-(k + 0.9) steps, both slopes, both
-       range ends); row ``offset_trimmed``
+       range ends, a failed measurement); row ``offset_trimmed``
+     - Tests pass (T). Worst trimmed offset 294 uV of 400 over 20 samples, with steps of about 600 uV (A).
    * - F2
      - A 25 kOhm unit falls to about 21 kOhm at res low and -40 C, under the 25 kOhm the specification asks
        for each input resistor.
      - high
      - Unit of 0.69 x 66 um, about 31.6 kOhm nominal.
      - Row ``input_resistance`` (bench ``network``) at every corner
+     - 28.7 kOhm at ff_hot (res low, 105 C) and 34.4 kOhm at ss_cold (A). The res-low, -40 C crossing has
+       not been run.
    * - F3
      - At ff, 105 C, 1.62 V with low resistors the output device's Vdsat grows and the top of the swing
-       (1.4 V) loses open-loop gain; no corner went there.
+       (1.4 V) loses open-loop gain. No corner went there.
      - high
-     - Corner ``ff_hot_lv`` in the locked limits; headroom bench at out = 0.4 and 1.4 V.
-     - Bench ``headroom``; rows ``gain_error`` and ``function`` at ``ff_hot_lv``
+     - Corner ``ff_hot_lv`` in the locked limits, and the headroom bench at out = 0.4 and 1.4 V.
+     - Bench ``headroom`` (``signoff/csa_schematic.toml``); rows ``gain_error`` and ``function`` at
+       ``ff_hot_lv``
+     - 0.42 % and 2.27 mV at ff_hot_lv, with 55.7 mV of margin on the signal path there (A). With the bias
+       devices listed, 54.4 mV at ff_hot_lv, at xmpc (B).
    * - F4
      - A standard-Vt output device puts x near 0.4 V at ss, -40 C, 1.62 V, below what the NMOS fold stack
        needs.
      - high
-     - Output device in pfet_01v8_lvt; input pair in pfet_01v8, each unit in its own well at the tail.
+     - Output device in pfet_01v8_lvt. Input pair in pfet_01v8, each unit in its own well at the tail.
      - Bench ``headroom`` at ``ss_cold``
+     - Smallest margin 58.0 mV at ss_cold with the low-Vt output device (A), and 58.0 mV at M3A with the bias
+       devices listed (B).
    * - F5
      - A start-up bench ramping from 0 V never visits the zero-current state, and a dead bias can still cross
        the output band on its way to a rail.
      - high
      - Supply at its value from t = 0, bias held at zero current by ``.ic``, last entry into 15 mV of the
        expected output, start-up device current printed.
-     - Row ``startup``; run with the start-up device removed stays dead (``docs/notes``)
+     - Row ``startup``; planted fault ``tests/faults/startup_open.patch``, which leaves the start-up device
+       out of a copy of the bias and must fail the row. The same dead start is recorded in
+       ``doc/notes/dac-step-temperature.md``.
+     - 1.0 to 2.2 us over the corners. With the start-up device open, 4 of 4 corners never start and the
+       fault is caught (A).
    * - F6
      - A trim search run at -40 or 105 C trims at that temperature and prints a drift of zero.
      - high
      - The search always runs at 27 C forced, then holds the code at the run's temperature.
      - ``tests/test_circuit.py`` (same pre-trim offset and code at -40, 27 and 105 C; zero drift at 27 C);
        row ``offset_drift``
+     - Seed 3 gives the same pre-trim offset and code at all three temperatures and zero drift at 27 C (T).
+       Worst drift 451 uV of 1500 (A).
    * - F7
-     - PSRR measured only at mid-code, where the DAC's two halves cancel; at code 0 the supply modulates the
+     - PSRR measured only at mid-code, where the DAC's two halves cancel. At code 0 the supply modulates the
        whole correction.
      - high
-     - The DAC's gate line is referenced and decoupled to vdd; the row runs at codes 0, 16 and 31.
+     - The DAC's gate line is referenced and decoupled to vdd, and the row runs at codes 0, 16 and 31.
      - Row ``psrr_1mhz`` at codes 0, 16, 31
+     - 41.5 to 47.7 dB over 12 runs. The code moves it by 1.5 dB at most at any corner (A).
    * - F8
      - The phase-margin stack leaves too little for the network's body capacitance and for CL + Cc at the
        output.
      - high
-     - Budgets for the second pole, fold pole, input pole and network lag; narrow (0.69 um) resistor units.
+     - Budgets for the second pole, fold pole, input pole and network lag, and narrow (0.69 um) resistor
+       units.
      - Row ``phase_margin`` (bench ``loop``)
+     - 78.8 deg at ff_hot and 83.1 deg at ss_cold, with the network's body capacitance in the loop (A).
    * - F9
      - With inp on the mirror's diode side the network closes a positive loop and out latches to a rail.
      - high
      - inp drives the pair half that drains into foldb, the x side.
      - ``tests/test_circuit.py::test_inp_raises_out``; bench ``gain`` slope
+     - +1 mV on inp drives out up (T). Gain 19.95 V/V at tt (A).
    * - F10
      - The second pole and the fold pole form one lightly damped pair, so the sheet's separate poles are far
        from ngspice.
      - medium
-     - The sizing sheet computes the pair's f0 and zeta; the loop bench prints the gain margin.
-     - ``tests/test_sizing.py``; bench ``loop`` (``gm_db``)
+     - The sizing sheet computes the pair's f0 and zeta, and the loop bench prints the gain margin.
+     - ``tests/test_sizing.py`` (sheet against ngspice at tt); bench ``loop`` (``gm_db``); stretch row
+       ``gain_margin_budget``
+     - GBW within 3 %, pair f0 within 18 % and pair damping at foldb within 15 % (T). The damping seen from
+       the inputs (0.64 against 0.46) is a listed miss in ``signoff/pending``. Gain margin 19.6 dB or more
+       (A).
    * - F11
      - Inside the top cell the core's and the network's out are one net, so a probe there breaks no loop.
      - medium
      - The loop bench places the three leaf cells itself and puts the probe between the two outs.
      - Bench ``loop``
+     - Low-frequency loop gain 54.4 to 63.1 dB and crossover 0.45 to 0.84 MHz, near GBW/21. At tt the sizing
+       sheet's GBW/21 is 0.62 MHz against 0.61 MHz from the loop bench (A).
    * - F12
      - Sixty trim runs with a fresh ngspice per code take most of CI's time.
      - medium
      - One ngspice session a sample, codes changed by ``alterparam`` and ``reset``.
      - Bench ``trim``; CI prints sign-off's time
+     - The whole run, 60 trim runs included, took 78 s on 8 cores (A).
    * - F13
      - 25 kOhm units and a 38 nV/rtHz op-amp give 49.6 nV/rtHz, no margin on the stretch row.
      - medium
      - Op-amp alone within 33 nV/rtHz as a budget.
      - Stretch row ``noise_10k``
+     - 60.1 to 63.3 nV/rtHz against 50, missed (A). Listed in ``signoff/pending``.
    * - F14
      - A 0.45 mV step gives only +6.75 mV on the positive side of the range.
      - medium
      - Step window 0.54 to 0.7 mV.
      - Project rows ``dac_step_min``, ``dac_step_max``, ``dac_range_pos``, ``dac_range_neg``
+     - Steps 597 to 625 uV and range +8.96 / -9.57 mV or more at every corner (A). The smallest step over 20
+       mismatch samples at tt, a row added after run A, stands open in ``signoff/pending``.
    * - R1
      - No row reads the DAC's step or range. With the unit current at half its value the trimmed offset
        passes more easily, every row passes, and a part with 6 mV of offset can no longer be trimmed.
@@ -116,36 +178,115 @@ stretch row would, and *low* where only a measurement would mislead.
        ends, at every corner, with the budget's figures.
      - Bench ``dac``; rows ``dac_step_min``, ``dac_step_max``, ``dac_monotonic``, ``dac_range_pos``,
        ``dac_range_neg``
+     - All met at every corner (A). Before the DAC current followed gm1 these rows failed at ss_cold and
+       ff_hot (527 and 767 uV), and no other row showed it.
 
 3. Changes after the review
 ===========================
 
-Three changes made while the first circuit was built depart from the plan. None has had a review of its own
-yet, and the item stands open in ``signoff/pending``.
+Three changes made while the first circuit was built depart from the plan. They were reviewed with the first
+circuit, and the cases found there are in section 4. The changes and the runs that cover them are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 25 7 23 18 22
 
    * - Id
      - Failing case
      - Severity
      - Change
      - Covered by
+     - Result
    * - C1
      - With the plan's capacitor alone, the output's complex pair had 3.4 dB of gain margin at ss, -40 C,
        1.62 V, because the fold pole is gm4/(2 pi (Cfold + Cc)).
      - high
      - A 0.5 pF MIM from x to vdd and Cc reduced to 1.7 pF.
      - Bench ``loop`` (``gm_db``); stretch row ``gain_margin_budget``
+     - 19.6 dB or more, smallest at ff_hot (A).
    * - C2
-     - The low-voltage cascode load's separate bias could not follow the low-Vt threshold spread: the
+     - The low-voltage cascode load's separate bias could not follow the low-Vt threshold spread. The
        cascodes and the output device left saturation at ff_hot and ff_hot_lv, and PSRR fell to 31.7 dB.
      - high
      - Self-cascode mirror load (M6 shares M5's gate), wider output device and cascodes, vcn bypass.
      - Bench ``headroom``; row ``psrr_1mhz``
+     - PSRR 41.5 dB or more and 53.6 mV or more of margin on the signal path, smallest at ff_hot (A). At
+       fs_hot_lv, locked after run A, the load falls short (S1).
    * - C3
      - A DAC current mirrored from the PTAT bias made the step 527 uV at ss_cold and 767 uV at ff_hot.
      - high
      - ``ib_dac`` is a PTAT part plus a Vgs/R part, both over res_high_po, so the step follows gm1.
      - Rows ``dac_step_min``, ``dac_step_max``, ``dac_range_pos``, ``dac_range_neg``
+     - Steps 597 to 625 uV at the four corners of run A (A).
+
+4. Cases of the first circuit
+=============================
+
+The review of the first circuit found the cases below. No binding row of the specification failed at any
+crossing that it ran, so none is rated high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - S1
+     - At fs_hot_lv (slow NMOS, fast PMOS, 105 C, 1.62 V, low resistors) the low-Vt threshold shifts by
+       about 155 mV and M6A of the self-cascode load keeps 17 mV above Vdsat. Loop gain at 100 Hz falls to
+       48 dB, gain error rises to 0.68 % and PSRR at 1 MHz drops to 35.4 dB, under the 40 dB stretch row.
+       At ff, 105 C, 1.62 V with high resistors M6B keeps 45 mV. M5B and M6B share
+       Vsg7 - Vdsat5 - Vdsat6 (108 mV there), and no split of that sum suits both corners.
+     - medium
+     - Raise that sum at low current (a wider M5 or a narrower M7) and sign off at fs_hot_lv, now a locked
+       corner. Not cured. The margins are set by the low-Vt threshold rather than by the sizes, and three
+       attempts are recorded in the note "Op-amp load headroom at the fast-PMOS skew"
+       (``doc/notes/opamp-load-headroom-fs.md``). Only M8 at 14 um was kept. A cure needs the NMOS-mirror
+       first stage with ya held near x, which changes the architecture and needs a review of its own.
+     - Bench ``headroom``; binding row ``headroom_budget`` of ``signoff/csa_schematic.toml`` at fs_hot_lv
+     - -25.7 mV at fs_hot_lv against 50, with xmpc in triode and the load at 17 mV (M6A), 9 mV (M6B) and
+       38 mV (M5B) (B). The output device keeps 56 mV there (B), against 49 mV before M8 went to 14 um.
+       Open in ``signoff/pending``.
+   * - S2
+     - xmpc sources vcn, the gate line of the fold cascodes, and in triode it passed supply ripple into the
+       folds (PSRR 31.7 dB in an earlier cut). At sf, 105 C, 1.62 V it keeps 41 mV while the headroom
+       bench, which did not list it, printed 58 mV.
+     - low
+     - ``benches/gen_headroom.py`` also lists xmpc, xmpn, xmp8, xmnc and the bias legs' cascodes xmc1 and
+       xmc6. The legs' mirror units are not listed, because they sit at 0.14 V by design under their
+       cascodes. The bench reads devices by their schematic names, which extraction renumbers, so it runs
+       on the schematic alone in ``signoff/csa_schematic.toml``.
+     - Bench ``headroom``; row ``headroom_budget`` of ``signoff/csa_schematic.toml``
+     - xmpc at -25.7 mV at fs_hot_lv, the case foreseen here (S1). 52 mV or more at the other four corners,
+       smallest 52.1 mV at ff_hot (M5B) (B). The sf crossing is not a locked corner and was not run.
+   * - S3
+     - The start-up bench sets only pg and ng by ``.ic`` with ``uic``, so the DAC's gate line starts at 0 V
+       with every unit on, and it runs at code 16 alone, where the DAC's halves cancel. With every PMOS gate
+       line at vdd, code 0 at ss_cold settles in 22.8 us against 2.2 us at code 16, because the gate line's
+       9.5 pF slews on a 0.8 uA sink. The ``uic`` start also kicks pg 1 V above vdd at t = 0.
+     - low
+     - Every gate line at vdd in the zero-current state with no kick, start-up at codes 0, 16 and 31, and a
+       dead start read as a failing figure rather than a void run. Not built yet.
+     - None yet
+     - Not built yet.
+   * - S4
+     - The AC and DC benches rest on an operating point. One that settles in the zero-current state leaves
+       out near 0 V, and the psrr bench then reads feedthrough as about 70 dB of rejection.
+     - low
+     - Each bench that rests on an operating point prints the supply current and fails its figure below a
+       floor. Not built yet.
+     - None yet
+     - Not built yet.
+   * - S5
+     - The loop's double-injection formula, the step's levels and overshoot, the start-up's last entry, the
+       DAC's steps and the PSRR's referral to the input are measured inside the benches and tested nowhere.
+       A swapped sign or a factor of 2 there would pass CI.
+     - low
+     - Each bench's measurement is run in the tests on a stand-in with a known answer (a one-pole loop, a
+       known PWL step, a known DAC staircase). Not built yet.
+     - None yet
+     - Not built yet.

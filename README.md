@@ -136,9 +136,8 @@ The design is held as hand-written SPICE, one block a file, with generated files
 | `signoff/csa.toml` | cells, benches, the project's own rows and planted faults; includes the locked `signoff/csa.limits.toml` |
 | `signoff/pending` | open items |
 | `tests/` | pytest tests, stand-in decks in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/design_review.rst` | the design review's cases and fixes |
-| `docs/review.md` | each review case with the test or run that shows it and its result |
-| `docs/notes/` | one short note for each design failure met, with its cause and fix |
+| `doc/design_review.rst` | each design review case with its fix, the test or run that covers it and its result |
+| `doc/notes/` | one short note for each design failure met, with its cause and fix |
 
 ## 6. Design notes
 
