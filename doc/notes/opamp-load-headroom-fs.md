@@ -19,8 +19,10 @@ Vdsat 0.25 V, has no room under vdd.
 
 ## Attempts
 
-1. Resizing within the self-cascode (wider M5, narrower M7, M8 at 14 um): the two sums above are set by the
-   thresholds, not the sizes. M8 at 14 um was kept: it lifts the output device from 49 to 56 mV at fs_hot_lv.
+1. Resizing within the self-cascode: a sweep of 48 sizes (M5 32, 64 and 128 um at L 2 and 4, M6 112 and
+   224 um, M7 120 and 160 um, M8 12 and 14 um) over the four corners below 27 C's margin and two crossings gave
+   at best 19.5 mV for the worst of M5, M6 and M7: the two sums above are set by the thresholds, not the
+   sizes. M8 at 14 um was kept: it lifts the output device from 49 to 56 mV at fs_hot_lv.
 2. Standard-Vt M5, or standard-Vt M7 (160/1 and wider): the standard threshold (near 1 V here) puts x or ya
    far below what the fold stack needs; M4B went to -84 mV at ff_hot_lv and -143 mV at sf, 105 C, 1.62 V.
    Not kept.
@@ -32,6 +34,11 @@ Vdsat 0.25 V, has no room under vdd.
    the two load cascodes sit at different Vds in weak inversion, their currents differ by 1.7 %, and the
    systematic offset reached 0.79 mV at ff_hot. The function row (untrimmed, code 16) read 16.5 mV against
    15 there, so the change was not kept. Lengthening M5 and M6 did not cure it (18.9 mV).
+
+A separate try moved xmpc alone out of triode (a low-Vt xmpc mirrored from its own low-Vt diode): it reached
+45 mV, but PSRR at 1 MHz stayed at 35.6 dB at fs_hot_lv and fell from 47.4 to 44.4 dB at tt, because vcn's
+ripple there comes mostly through the fold sinks' gate line vbn and the cascodes' overlap to ya, not through
+xmpc. Not kept.
 
 ## Status
 
