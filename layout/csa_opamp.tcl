@@ -44,14 +44,20 @@ proc opamp::place {name type x y args} {
     select clear
 }
 
-# tap ring on its centre line
-proc opamp::tapring {kind x1 y1 x2 y2} {
+# tap strip on its centre line: tap and li wider than the contact (licon.7, li.5)
+proc opamp::tap {kind x1 y1 x2 y2} {
+    set d [expr {$kind eq "n" ? "nsd" : "psd"}]
     set c [expr {$kind eq "n" ? "nsc" : "psc"}]
-    set h 0.085
-    r $c [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
-    r $c [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-    r $c [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
-    r $c [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    foreach {t h} [list $d 0.205 li 0.165 $c 0.085] {
+        r $t [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    }
+}
+
+proc opamp::tapring {kind x1 y1 x2 y2} {
+    tap $kind $x1 $y1 $x2 $y1
+    tap $kind $x1 $y2 $x2 $y2
+    tap $kind $x1 $y1 $x1 $y2
+    tap $kind $x2 $y1 $x2 $y2
 }
 
 proc opamp::uniq {l} {
@@ -70,8 +76,13 @@ proc opamp::group {gname rnet x0 yr0 subrows} {
     set cur $yr0
     set xmax $x0
     set mytrk {}
-    set leads {}
+    set bars {}
     foreach units $subrows {
+        if {$cur != $yr0} {
+            # tap bar between sub-rows (LU.3)
+            lappend bars [expr {$cur + 0.5}]
+            set cur [expr {$cur + 1.0}]
+        }
         # tracks under the row: ring net first
         set bn [list $rnet]
         set gn {}
@@ -140,6 +151,7 @@ proc opamp::group {gname rnet x0 yr0 subrows} {
     set xl [expr {$x0 - 1.0}]
     set xr [expr {$xmax + 1.0}]
     tapring $kind $xl $yr0 $xr $yr1
+    foreach yb $bars { tap $kind $xl $yb $xr $yb }
     if {$kind eq "n"} {
         r nwell [expr {$xl - 0.4}] [expr {$yr0 - 0.4}] [expr {$xr + 0.4}] [expr {$yr1 + 0.4}]
     }
