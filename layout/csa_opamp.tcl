@@ -4,7 +4,8 @@
 # Each row is a strip of kit devices (guard 0, gate contacts on top) in its
 # own tap ring. Source and drain strips drop on met1 to met2 tracks under the
 # row, gates rise to met2 tracks over it; met1 columns west and east of the
-# rows join the tracks; the MIMs sit north, reached by met2 stubs in a band.
+# rows join the tracks; the MIMs sit east, reached by met2 stubs that cross
+# between the rings.
 
 namespace eval opamp {
     variable dev   {p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8}
@@ -193,13 +194,13 @@ proc opamp::draw {} {
     # rows, south to north
     set y 0.0
     set y [group nbias vss 0 $y {{
+        {xmnb  n 1.5  9  1 {vbn vss} {vbn}}
         {xmnc  n 1.25 10 1 {vcn vss} {vcn}}
         {xm8   n 3.5  1  4 {vss out vss out vss} {vb8 vb8 vb8 vb8}}
         {xmn8d n 2    1  1 {vb8 vss} {vb8}}
     }}]
     set y [group sink vss 0 [expr {$y + 2.5}] {{
         {xm3   n 2.25 9  4 {folda vss foldb vss folda} {vbn vbn vbn vbn}}
-        {xmnb  n 1.5  9  1 {vbn vss} {vbn}}
     }}]
     set a {folda ya folda ya folda}
     set b {foldb x foldb x foldb}
@@ -268,52 +269,39 @@ proc opamp::draw {} {
         v via1 $c $y 0.32
     }
 
-    # capacitors north of a band of met2 stubs
-    set band [expr {$ytop + 1.5}]
-    set capy [expr {$band + 6 * 0.8 + 4.0}]
-    set caps {}
-    set x [expr {$xpin + 2.0}]
-    foreach {nm w top bot} {xcn 22 vcn vss xcx 15.8 x vdd xcc 29 foldb out} {
-        set ccx [expr {$x + 0.2 + $w / 2.0 + 0.73}]
-        lassign [mim $nm $ccx [expr {$capy + $w / 2.0 + 0.2}] $w $w] yb m4l m4r
-        lappend caps [list $top $bot $yb [expr {$ccx - $w / 2.0 - 0.93}] $m4l $m4r]
-        set x [expr {$ccx + $w / 2.0 + 0.93 + 3.0}]
-    }
-    set k 0
-    foreach c $caps {
-        lassign $c top bot yb x3 m4l m4r
-        # tab x clear of the columns
-        foreach {which lo hi} [list bot [expr {$x3 + 1.0}] [expr {$m4l + 6.0}] top [expr {$m4r - 6.0}] [expr {$m4r - 1.0}]] {
-            set tx $lo
-            while {$tx <= $hi} {
-                set ok 1
-                dict for {n c2} $cx { if {abs($c2 - $tx) < 1.0} { set ok 0 } }
-                if {$ok} break
-                set tx [expr {$tx + 0.2}]
-            }
-            set net [set $which]
-            set sy [expr {$band + $k * 0.8}]
-            incr k
-            if {$which eq "bot"} {
-                # bottom plate tab on met3
-                r met3 [expr {$tx - 0.4}] [expr {$yb - 1.6}] [expr {$tx + 0.4}] [expr {$yb + 0.3}]
-                set vy [expr {$yb - 1.2}]
+    # capacitors stacked east; each straddles a gap between rings, where
+    # its two met2 stubs cross from the columns
+    set gaps {}
+    foreach rg [lrange $ring 0 end-1] { lappend gaps [expr {[lindex $rg 4] + 1.25}] }
+    set xcap [expr {[dict get $cx [lindex $east end]] + 3.7}]
+    set ycap 0.0
+    foreach {nm w top bot} {xcn 22 vcn vss xcc 29 foldb out xcx 15.8 x vdd} {
+        set h [expr {$w + 0.4}]
+        foreach yg $gaps { if {$yg >= $ycap + 2.2} break }
+        if {$yg > $ycap + $h - 2.2} { set ycap [expr {$yg + 2.2 - $h}] }
+        set ccx [expr {$xcap + $w / 2.0 + 0.93}]
+        lassign [mim $nm $ccx [expr {$ycap + $h / 2.0}] $w $w] yb m4l m4r
+        puts "opamp: $nm plate [g $xcap] [g $yb] [g [expr {$ccx + $w / 2.0 + 0.93}]] [g [expr {$yb + $h}]]"
+        set ycap [expr {$ycap + $h + 2.0}]
+        foreach {net y} [list $top [expr {$yg + 0.6}] $bot [expr {$yg - 0.6}]] {
+            if {$net eq $top} {
+                # top plate on a met4 tab, down to a via pad clear of the bottom plate
+                r met4 [expr {$xcap - 3.0}] [expr {$y - 0.4}] [expr {$m4l + 1.0}] [expr {$y + 0.4}]
+                set tx [expr {$xcap - 2.6}]
+                v via3 $tx $y 0.4
+                v met3 $tx $y 0.8
             } else {
-                # top plate tab on met4, down to a via pad clear of the bottom plate
-                r met4 [expr {$tx - 0.4}] [expr {$yb - 3.0}] [expr {$tx + 0.4}] [expr {$yb + 1.2}]
-                set vy [expr {$yb - 2.6}]
-                v via3 $tx $vy 0.4
-                v met3 $tx $vy 0.8
+                # bottom plate tab on met3
+                r met3 [expr {$xcap - 1.6}] [expr {$y - 0.4}] [expr {$xcap + 0.3}] [expr {$y + 0.4}]
+                set tx [expr {$xcap - 1.2}]
             }
-            v via2 $tx $vy 0.4
-            v met2 $tx $vy 0.6
-            v via1 $tx $vy 0.32
-            r met1 [expr {$tx - 0.2}] [expr {$sy - 0.16}] [expr {$tx + 0.2}] $vy
-            v via1 $tx $sy 0.32
-            set c2 [dict get $cx $net]
-            r met2 $c2 [expr {$sy - 0.16}] $tx [expr {$sy + 0.16}]
-            v via1 $c2 $sy 0.32
-            if {$sy > $yhi($net)} { set yhi($net) $sy }
+            v via2 $tx $y 0.4
+            v met2 $tx $y 0.6
+            set c [dict get $cx $net]
+            r met2 $c [expr {$y - 0.16}] $tx [expr {$y + 0.16}]
+            v via1 $c $y 0.32
+            if {$y > $yhi($net)} { set yhi($net) $y }
+            if {$y < $ylo($net)} { set ylo($net) $y }
         }
     }
 
