@@ -1,17 +1,11 @@
 # ---------------------------------------------------------------------------
 # csa_opamp.tcl  folded-cascode op-amp, devices in ringed rows
 # ---------------------------------------------------------------------------
-# Each row is a strip of kit devices (guard 0, gate contacts on top) in its
-# own tap ring. Source and drain strips drop on met1 to met2 tracks under the
-# row, gates rise to met2 tracks over it; met1 columns west and east of the
-# rows join the tracks; the MIMs sit east, reached by met2 stubs that cross
-# between the rings.
 
 namespace eval opamp {
     variable dev   {p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8}
     variable trk   {}
     variable ring  {}
-    variable cols  {}
     variable tpitch 0.7
 }
 
@@ -31,7 +25,8 @@ proc opamp::v {layer x y s} {
     r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# kit device, its origin put at x y
+# kit device, its origin put at x y. gencell places a cell by its corner,
+# which moves with the device's options, so it is placed again by origin.
 proc opamp::place {name type x y args} {
     variable dev
     box 0 0 0 0
@@ -172,7 +167,7 @@ proc opamp::group {gname rnet x0 yr0 subrows} {
     return $yr1
 }
 
-# MIM with tabs on its south side: bottom plate (met3) west, top (met4) east
+# MIM: plate bottom, top plate span
 proc opamp::mim {name cx cy w l} {
     place $name c $cx $cy w $w l $l
     set yb [expr {$cy - $l / 2.0 - 0.2}]
@@ -189,34 +184,35 @@ proc opamp::draw {} {
 
     cellname create csa_opamp
     load csa_opamp
-    tech unlock *
 
-    # rows, south to north
-    set y 0.0
-    set y [group nbias vss 0 $y {{
+    set west {tail vbn vb8 vcn ib inn inp vdd vss}
+    set east {folda foldb ya x pa pb out}
+    # rows, south to north, placed so that the pins sit on x = 0 and y = 0
+    set x0 [expr {3.0 + 1.2 * [llength $west]}]
+    set y [group nbias vss $x0 3.0 {{
         {xmnb  n 1.5  9  1 {vbn vss} {vbn}}
         {xmnc  n 1.25 10 1 {vcn vss} {vcn}}
         {xm8   n 3.5  1  4 {vss out vss out vss} {vb8 vb8 vb8 vb8}}
         {xmn8d n 2    1  1 {vb8 vss} {vb8}}
     }}]
-    set y [group sink vss 0 [expr {$y + 2.5}] {{
+    set y [group sink vss $x0 [expr {$y + 2.5}] {{
         {xm3   n 2.25 9  4 {folda vss foldb vss folda} {vbn vbn vbn vbn}}
     }}]
     set a {folda ya folda ya folda}
     set b {foldb x foldb x foldb}
     set g4 {vcn vcn vcn vcn}
-    set y [group casc vss 0 [expr {$y + 2.5}] [list [list \
+    set y [group casc vss $x0 [expr {$y + 2.5}] [list [list \
         [list xm4a1 n 8 1 4 $a $g4] [list xm4b1 n 8 1 4 $b $g4] \
         [list xm4b2 n 8 1 4 $b $g4] [list xm4a2 n 8 1 4 $a $g4]]]]
     # input pair: ABBA over BAAB, a dummy finger at each end
-    set y [group pair tail 0 [expr {$y + 2.5}] {
+    set y [group pair tail $x0 [expr {$y + 2.5}] {
         {{xm1r1 p 10 1 10 {tail tail foldb tail folda tail folda tail foldb tail tail}
                           {tail inp inp inn inn inn inn inp inp tail}}}
         {{xm1r2 p 10 1 10 {tail tail folda tail foldb tail foldb tail folda tail tail}
                           {tail inn inn inp inp inp inp inn inn tail}}}
     }]
     # tail and local bias mirrors share ib; dummy finger at each end
-    set y [group bias vdd 0 [expr {$y + 2.5}] {{
+    set y [group bias vdd $x0 [expr {$y + 2.5}] {{
         {xmb p 2 1 18 {vdd vdd tail vdd tail vdd ib vdd vbn vdd tail vdd tail vdd vb8 vdd vcn vdd vdd}
                       {vdd ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
     }}]
@@ -228,7 +224,7 @@ proc opamp::draw {} {
     foreach {nm s} {a1 a b1 b b2 b a2 a a3 a b3 b b4 b a4 a} {
         lappend m6 [list xm6$nm pl 14 0.5 4 [set $s] $g6]
     }
-    set y [group load vdd 0 [expr {$y + 2.5}] [list $m6 {
+    set y [group load vdd $x0 [expr {$y + 2.5}] [list $m6 {
         {xm5 pl 16 2 10 {vdd vdd pa vdd pb vdd pb vdd pa vdd vdd}
                         {vdd ya ya ya ya ya ya ya ya vdd}}
         {xm7 pl 16 1 10 {vdd out vdd out vdd out vdd out vdd out vdd}
@@ -244,15 +240,13 @@ proc opamp::draw {} {
         if {$xl < $xw} { set xw $xl }
         if {$xr > $xe} { set xe $xr }
     }
-    set west {tail vbn vb8 vcn ib inn inp vdd vss}
-    set east {folda foldb ya x pa pb out}
     set cx {}
     set i 0
     foreach n $west { dict set cx $n [expr {$xw - 1.5 - $i * 1.2}]; incr i }
     set i 0
     foreach n $east { dict set cx $n [expr {$xe + 1.5 + $i * 1.2}]; incr i }
     set xpin [expr {$xw - 1.5 - [llength $west] * 1.2 - 0.5}]
-    set ypin -3.0
+    set ypin 0.0
 
     # column spans
     foreach n [dict keys $cx] { set ylo($n) 1e9; set yhi($n) -1e9 }
@@ -274,14 +268,13 @@ proc opamp::draw {} {
     set gaps {}
     foreach rg [lrange $ring 0 end-1] { lappend gaps [expr {[lindex $rg 4] + 1.25}] }
     set xcap [expr {[dict get $cx [lindex $east end]] + 3.7}]
-    set ycap 0.0
+    set ycap 3.0
     foreach {nm w top bot} {xcn 22 vcn vss xcc 29 foldb out xcx 15.8 x vdd} {
         set h [expr {$w + 0.4}]
         foreach yg $gaps { if {$yg >= $ycap + 2.2} break }
         if {$yg > $ycap + $h - 2.2} { set ycap [expr {$yg + 2.2 - $h}] }
         set ccx [expr {$xcap + $w / 2.0 + 0.93}]
         lassign [mim $nm $ccx [expr {$ycap + $h / 2.0}] $w $w] yb m4l m4r
-        puts "opamp: $nm plate [g $xcap] [g $yb] [g [expr {$ccx + $w / 2.0 + 0.93}]] [g [expr {$yb + $h}]]"
         set ycap [expr {$ycap + $h + 2.0}]
         foreach {net y} [list $top [expr {$yg + 0.6}] $bot [expr {$yg - 0.6}]] {
             if {$net eq $top} {
