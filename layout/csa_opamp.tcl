@@ -311,6 +311,12 @@ proc opamp::draw {} {
     }
     dict for {n c} $cx {
         r met1 [expr {$c - 0.2}] [expr {$ylo($n) - 0.16}] [expr {$c + 0.2}] [expr {$yhi($n) + 0.16}]
+        # inner nets named for probes
+        if {[lsearch {inp inn out folda foldb ib vdd vss} $n] < 0} {
+            set ym [expr {($ylo($n) + $yhi($n)) / 2.0}]
+            box [g [expr {$c - 0.2}]]um [g $ym]um [g [expr {$c + 0.2}]]um [g [expr {$ym + 0.2}]]um
+            label $n c met1
+        }
     }
 
     # west pins on one track each
