@@ -4,8 +4,8 @@
 
 The first cut of `layout/csa_opamp.tcl` (commit c57816a), checked with `signoff run` on a configuration of
 kind analog that lists csa_opamp alone, `--only drc,lvs`, matched in LVS but failed Magic's full DRC with 17
-of 'P-diff distance to N-tap must be < 15.0um (LU.3)', all in the load group (M6 units under M5 and M7),
-at the upper edge of the M6 units.
+of 'P-diff distance to N-tap must be < 15.0um (LU.3)', all in the load group: in the middle fingers of M5,
+in the sub-row of M5 and M7 that sits over the M6 units.
 
 ## Cause
 
