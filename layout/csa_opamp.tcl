@@ -103,6 +103,8 @@ proc opamp::group {gname rnet x0 yr0 subrows} {
             lassign $u name type w l nf sn gnets
             set p [expr {$l + 0.29}]
             set dw [expr {$nf * $p + 0.29}]
+            # Strip and gate-contact offsets are those the kit's generator
+            # draws with gate contacts on top only; DRC and LVS show a change.
             if {[string index $type 0] eq "p"} {
                 set s 0.18; set a 0.205
             } else {
@@ -167,7 +169,7 @@ proc opamp::group {gname rnet x0 yr0 subrows} {
     return $yr1
 }
 
-# MIM: plate bottom, top plate span
+# MIM: plate bottom, top plate west and east
 proc opamp::mim {name cx cy w l} {
     place $name c $cx $cy w $w l $l
     set yb [expr {$cy - $l / 2.0 - 0.2}]
@@ -230,7 +232,6 @@ proc opamp::draw {} {
         {xm7 pl 16 1 10 {vdd out vdd out vdd out vdd out vdd out vdd}
                         {x x x x x x x x x x}}
     }]]
-    set ytop $y
 
     # columns
     set xw 1e9
