@@ -203,9 +203,12 @@ proc opamp::draw {} {
     set a {folda ya folda ya folda}
     set b {foldb x foldb x foldb}
     set g4 {vcn vcn vcn vcn}
+    # cascodes: units ABBA, a dummy unit at each end
     set y [group casc vss $x0 [expr {$y + 2.5}] [list [list \
+        {xm4d1 n 8 1 1 {vss vss} {vss}} \
         [list xm4a1 n 8 1 4 $a $g4] [list xm4b1 n 8 1 4 $b $g4] \
-        [list xm4b2 n 8 1 4 $b $g4] [list xm4a2 n 8 1 4 $a $g4]]]]
+        [list xm4b2 n 8 1 4 $b $g4] [list xm4a2 n 8 1 4 $a $g4] \
+        {xm4d2 n 8 1 1 {vss vss} {vss}}]]]
     # input pair: ABBA over BAAB, a dummy finger at each end
     set y [group pair tail $x0 [expr {$y + 2.5}] {
         {{xm1r1 p 10 1 10 {tail tail foldb tail folda tail folda tail foldb tail tail}
@@ -218,14 +221,15 @@ proc opamp::draw {} {
         {xmb p 2 1 18 {vdd vdd tail vdd tail vdd ib vdd vbn vdd tail vdd tail vdd vb8 vdd vcn vdd vdd}
                       {vdd ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
     }}]
-    # load: M6 units ABBAABBA; M5 ABBA with end dummies; M7
+    # load: M6 units ABBAABBA and M5 ABBA, each with end dummies; M7
     set a {ya pa ya pa ya}
     set b {x pb x pb x}
     set g6 {ya ya ya ya}
-    set m6 {}
+    set m6 [list {xm6d1 pl 14 0.5 1 {vdd vdd} {vdd}}]
     foreach {nm s} {a1 a b1 b b2 b a2 a a3 a b3 b b4 b a4 a} {
         lappend m6 [list xm6$nm pl 14 0.5 4 [set $s] $g6]
     }
+    lappend m6 {xm6d2 pl 14 0.5 1 {vdd vdd} {vdd}}
     set y [group load vdd $x0 [expr {$y + 2.5}] [list $m6 {
         {xm5 pl 16 2 10 {vdd vdd pa vdd pb vdd pb vdd pa vdd vdd}
                         {vdd ya ya ya ya ya ya ya ya vdd}}
