@@ -313,6 +313,7 @@ proc opamp::draw {} {
         box [g [expr {$c - 0.4}]]um [g $ypin]um [g [expr {$c + 0.4}]]um [g [expr {$ypin + 0.8}]]um
         label $n c met3
         port make
+        set ::pin_at(csa_opamp,$n) [list $c [expr {$ypin + 0.4}]]
     }
     dict for {n c} $cx {
         r met1 [expr {$c - 0.2}] [expr {$ylo($n) - 0.16}] [expr {$c + 0.2}] [expr {$yhi($n) + 0.16}]
@@ -337,6 +338,7 @@ proc opamp::draw {} {
         box [g $xpin]um [g [expr {$y - 0.4}]]um [g [expr {$xpin + 0.8}]]um [g [expr {$y + 0.4}]]um
         label $n c met3
         port make
+        set ::pin_at(csa_opamp,$n) [list [expr {$xpin + 0.4}] $y]
     }
     select clear
 }

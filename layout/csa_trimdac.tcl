@@ -130,6 +130,7 @@ proc csa_trimdac::pin {name x y} {
     box values [expr {$x + $ox - 0.3}]um [expr {$y + $oy - 0.3}]um [expr {$x + $ox + 0.3}]um [expr {$y + $oy + 0.3}]um
     label $name c m3
     port make
+    set ::pin_at(csa_trimdac,$name) [list [expr {$x + $ox}] [expr {$y + $oy}]]
 }
 
 # ---------------------------------------------------------------------------
