@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 
 PYTHON ?= python3
+comma  := ,
 SEED   ?= 1
 TEMP   ?= 27
 CORNER ?= tt
 
-.PHONY: all netlists test step trim sizing signoff check clean
+.PHONY: all netlists test step trim sizing signoff check clean crossings montecarlo
 
 all: netlists
 
@@ -43,3 +44,21 @@ check: test signoff
 
 clean:
 	rm -rf build .pytest_cache
+
+# ---------------------------------------------------------------------------
+# records of long runs, outside CI
+# ---------------------------------------------------------------------------
+
+JOBS      ?= 3
+SAMPLES   ?= 200
+CROSSINGS  = ss_cold_lv_lowrc,ss_hot_lv,ff_cold_hv,ff_hot_lv_highrc,sf_cold_lv,tt_cold_lowrc
+SHORTEST   = startup,headroom,loop,gain,psrr,network,dac,step
+
+# each block's shortest bench at the six crossings of records/crossings.toml
+crossings: netlists
+	@start=$$(date +%s); status=0; \
+	signoff sim records/crossings.toml $(subst $(comma), ,$(SHORTEST)) --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/records/crossings || status=$$?; \
+	$(PYTHON) records/crossings.py --benches $(SHORTEST) --values build/records/crossings/spec/values.csv \
+	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --seconds $$(( $$(date +%s) - start )) --jobs $(JOBS) \
+	  --status $$status --out doc/records/crossings.md
