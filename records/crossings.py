@@ -167,8 +167,17 @@ def table(rows, corners, values):
 # page
 # ------------------------------------------------------------------------------
 
-def number(value):
-    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+def number(value, row=None):
+    """Four figures, or as many more as it takes to keep the value on its side of the limit."""
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    for digits in range(4, 10):
+        text = f"{value:.{digits}g}"
+        if row is None or row.margin(float(text)) == 0 and row.margin(value) == 0:
+            return text
+        if row.margin(float(text)) * row.margin(value) > 0:
+            return text
+    return repr(value)
 
 
 def page(rows, corners, cells, left, run):
@@ -214,7 +223,7 @@ def page(rows, corners, cells, left, run):
             if cell.value is None:
                 texts.append("**NO FIGURE**")
             else:
-                texts.append(number(cell.value) + (" **MISS**" if cell.missed else ""))
+                texts.append(number(cell.value, row) + (" **MISS**" if cell.missed else ""))
         lines.append(f"| {name} | " + " | ".join(texts) + " |")
 
     lines += ["", "## 3. Misses", ""]
@@ -226,7 +235,7 @@ def page(rows, corners, cells, left, run):
                   "| crossing | row | figure | limit | where |", "|---|---|---|---|---|"]
         for name, row in misses:
             cell = cells[name, row.name]
-            figure = "no figure" if cell.value is None else f"{number(cell.value)} {row.unit}".strip()
+            figure = "no figure" if cell.value is None else f"{number(cell.value, row)} {row.unit}".strip()
             lines.append(f"| {name} | {row.name} | {figure} | {row.limit_text()} | {cell.condition or '-'} |")
 
     lines += ["", "Budgets of the plan (`" + "`, `".join(BUDGETS) + "`) gate nothing in sign-off and are held to "
@@ -291,7 +300,9 @@ def main(arguments=None):
     empty = [key for key, cell in cells.items() if cell.value is None]
     missed = [key for key, cell in cells.items() if cell.missed and cell.value is not None]
     for corner, name in missed:
-        print(f"crossings: miss: {name} at {corner}: {number(cells[corner, name].value)}")
+        row = next(row for row in rows if row.name == name)
+        print(f"crossings: miss: {name} at {corner}: {number(cells[corner, name].value, row)} {row.unit}, "
+              f"limit {row.limit_text()}")
     for corner, name in empty:
         print(f"crossings: no figure: {name} at {corner}", file=sys.stderr)
     print(f"crossings: {len(cells)} figures, {len(missed)} missed, {len(empty)} not given; wrote {options.out}")
