@@ -265,20 +265,29 @@ def parse(arguments):
     parser = argparse.ArgumentParser(description="Crossing table from signoff sim's values")
     parser.add_argument("--config", default="records/crossings.toml")
     parser.add_argument("--values", default="build/records/crossings/spec/values.csv")
-    parser.add_argument("--benches", required=True, help="benches run, with commas between them")
+    parser.add_argument("--commit-only", action="store_true", help="print the commit that a run would name, and stop")
+    parser.add_argument("--benches", help="benches run, with commas between them")
     parser.add_argument("--out", default="doc/records/crossings.md")
     parser.add_argument("--command", default="make crossings")
     parser.add_argument("--commit", help="commit of the run (default: git's HEAD)")
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--seconds", required=True, type=int)
+    parser.add_argument("--date")
+    parser.add_argument("--seconds", type=int)
     parser.add_argument("--jobs", default=3, type=int)
     parser.add_argument("--status", default=0, type=int, help="exit status of signoff sim")
-    return parser.parse_args(arguments)
+    options = parser.parse_args(arguments)
+    if not options.commit_only:
+        missing = [name for name in ("benches", "date", "seconds") if getattr(options, name) is None]
+        if missing:
+            parser.error("the arguments --" + ", --".join(missing) + " are required")
+    return options
 
 
 def main(arguments=None):
     options = parse(arguments)
     try:
+        if options.commit_only:
+            print(commit())
+            return 0
         merged, corners = load(ROOT / options.config)
         if not corners:
             raise RecordError(f"{options.config} adds no corners of its own")

@@ -6,7 +6,7 @@
 import pytest
 
 from conftest import CASES, ROOT
-from records import crossings
+from records import crossings, montecarlo
 
 BENCHES = "network,gain,psrr,headroom"
 CONFIG = "tests/cases/records_crossings.toml"
@@ -160,3 +160,177 @@ def test_extracted_values_fail(tmp_path):
     code, out = run_main(tmp_path, "records_values_extracted.csv")
     assert code == 1
     assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# mismatch record
+# ------------------------------------------------------------------------------
+
+TEMPS = (-40, 105)
+
+
+def stand_in_run(folder, count=None, seed_shift=0):
+    """A signoff sim trim folder built from the samples of records_trim_samples.csv."""
+    lines = (CASES / "records_trim_samples.csv").read_text().splitlines()
+    samples = [dict(zip(lines[0].split(","), map(float, line.split(",")))) for line in lines[1:]][:count]
+    runs = folder / "spec" / "trim"
+    values = ["row,where,value,unit,netlist"]
+    for sample in samples:
+        number = int(sample["sample"])
+        for temp in (None, *TEMPS):
+            name = f"tt_sample_{number}" if temp is None else f"tt_temp_{temp}_sample_{number}"
+            drift = 0.0 if temp is None else sample[f"offset_drift_{temp}c_uv"]
+            held = sample["offset_trim27_uv"] + drift
+            run = runs / name
+            run.mkdir(parents=True)
+            (run / "header.spice").write_text(f"* tt sample {number}\n.param mismatch_factor=1\n"
+                                              f".option seed={number + seed_shift} \n")
+            (run / "command.log").write_text(
+                f"offset_pretrim_uv = {sample['offset_pretrim_uv']:.3f}\ntrim_code = {int(sample['trim_code'])}\n"
+                f"offset_trimmed_uv = {abs(held):.3f}\noffset_drift_uv = {drift:.3f}\n"
+                f"offset_trim27_uv = {sample['offset_trim27_uv']:.3f}\ndac_slope_uv = 620.000\n")
+            if temp is None:
+                values.append(f"offset_trimmed,tt sample {number},{abs(held):.3f},uV,schematic")
+            else:
+                values.append(f"offset_drift,tt temp={temp} sample {number},{drift:.3f},uV,schematic")
+    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",1581.1,uV,schematic')
+    (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    return folder
+
+
+@pytest.fixture
+def trim_run(tmp_path):
+    return stand_in_run(tmp_path / "run")
+
+
+def test_statistics_of_known_samples(trim_run):
+    figures = montecarlo.statistics(montecarlo.collect(trim_run, 5), 400, 1500)
+
+    assert figures["count"] == 5
+    assert figures["pretrim_mean"] == pytest.approx(3000)
+    assert figures["pretrim_sigma"] == pytest.approx(1581.1388, rel=1e-6)    # sample sigma, not 1414.2
+    assert (figures["pretrim_min"], figures["pretrim_max"]) == (1000, 5000)
+    assert figures["trimmed_mean"] == pytest.approx(32.16)
+    assert figures["codes"][[0, 12, 16, 31]].tolist() == [1, 1, 1, 2]
+    assert figures["codes"].sum() == 5
+    assert figures["end_codes"] == 3
+
+
+def test_counts_beyond_limits(trim_run):
+    figures = montecarlo.statistics(montecarlo.collect(trim_run, 5), 400, 1500)
+
+    # 399.9 and 1500 lie on the inside; sample 2 is beyond at both temperatures and counts once
+    assert figures["beyond_trimmed"] == 2
+    assert figures["beyond_drift"] == 2
+    assert (figures["trimmed_worst"], figures["trimmed_worst_sample"]) == (401, 5)
+    assert (figures["drift_worst"], figures["drift_worst_sample"]) == (1700, 2)
+
+
+def test_worst_drift_in_both_orders(trim_run):
+    samples = montecarlo.collect(trim_run, 5)
+    assert samples.drift[-40][0] > samples.drift[105][0]
+    assert samples.drift[-40][3] < samples.drift[105][3]
+    figures = montecarlo.statistics(samples, 400, 1499.95)
+    assert figures["beyond_drift"] == 3    # samples 2, 3 and 4, with sample 4's worst at 105 C
+
+
+def test_limits_from_the_configuration():
+    assert montecarlo.limits(ROOT / "signoff" / "csa.toml") == (400, 1500)
+
+
+def test_record_and_table(trim_run, tmp_path):
+    out, table = tmp_path / "montecarlo.md", tmp_path / "montecarlo.csv"
+    shorter = stand_in_run(tmp_path / "shorter", count=3)
+    code = montecarlo.main(["--run", str(trim_run), "--samples", "5", "--against", str(shorter), "--out", str(out),
+                            "--table", str(table), "--commit", "0123abcd", "--date", "2026-12-25", "--seconds", "9"])
+    text = out.read_text()
+
+    assert code == 0
+    assert "| pre-trim, code 16 | 3000 | 1581 | 1000 | 5000 |" in text
+    assert "| 401.0 uV | 5 | 2 of 5 |" in text
+    assert "| 1700.0 uV | 2 | 2 of 5 |" in text
+    assert "3 of 5 samples trim to an end code" in text
+    assert "Samples 1 to 3 repeat" in text
+    assert "0123abcd" in text and "9 s" in text and "schematic" in text
+
+    label, columns = montecarlo.read_table(table)
+    assert "0123abcd" in label
+    assert columns["offset_pretrim_uv"].tolist() == [1000, 2000, 3000, 4000, 5000]
+    assert columns["offset_drift_105c_uv"].tolist() == [10, 1600, 30, 1500, 2]
+
+
+def test_shorter_run_that_differs_fails(trim_run, tmp_path):
+    shorter = stand_in_run(tmp_path / "shorter", count=3)
+    log = shorter / "spec" / "trim" / "tt_temp_105_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("offset_drift_uv = 1600.000", "offset_drift_uv = 1600.001"))
+    values = shorter / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("sample 2,1600.000", "sample 2,1600.001"))
+    with pytest.raises(montecarlo.RecordError, match="sample 2: drift at 105 C"):
+        montecarlo.compare(montecarlo.collect(trim_run, 5), montecarlo.collect(shorter, 3))
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda run: edit(run / "tt_sample_3" / "command.log", "3000.000", "nan"), "not finite"),
+    (lambda run: edit(run / "tt_sample_3" / "command.log", "trim_code = 16", "trim_code = sixteen"), "not a number"),
+    (lambda run: edit(run / "tt_sample_3" / "command.log", "trim_code = 16\n", ""), "no trim_code"),
+    (lambda run: edit(run / "tt_sample_3" / "command.log", "trim_code = 16", "trim_code = 32"), "not a code"),
+    (lambda run: edit(run / "tt_sample_3" / "command.log", "\ndac", "\ntrim: error: no file\ndac"), "not a figure"),
+    (lambda run: edit(run / "tt_temp_105_sample_4" / "command.log", "trim_code = 12", "trim_code = 13"),
+     "trim_code is 12.0 at 27 C and 13.0"),
+    (lambda run: edit(run / "tt_sample_4" / "header.spice", "seed=4", "seed=7"), "ran with seed 7"),
+    (lambda run: (run / "tt_temp_-40_sample_5" / "command.log").unlink(), "cannot read"),
+    (lambda run: [path.unlink() for path in (run / "tt_temp_-40_sample_5").iterdir()]
+     and (run / "tt_temp_-40_sample_5").rmdir(), "runs missing"),
+    (lambda run: edit(run.parent / "values.csv", "tt sample 2,400.100", "tt sample 2,400.000"),
+     "offset_trimmed in values.csv"),
+    (lambda run: edit(run.parent / "values.csv", "tt temp=-40 sample 5,", "tt temp=-40 sample 55,"),
+     "offset_drift at -40 C in values.csv is None"),
+    (lambda run: (run.parent / "values.csv").unlink(), "cannot read"),
+])
+def test_garbled_run_fails(trim_run, tmp_path, damage, message):
+    damage(trim_run / "spec" / "trim")
+    with pytest.raises(montecarlo.RecordError, match=message):
+        montecarlo.collect(trim_run, 5)
+    out = tmp_path / "montecarlo.md"
+    code = montecarlo.main(["--run", str(trim_run), "--samples", "5", "--out", str(out), "--table",
+                            str(tmp_path / "montecarlo.csv"), "--commit", "0", "--date", "0", "--seconds", "0"])
+    assert code == 1
+    assert not out.exists()
+
+
+def test_fewer_samples_than_asked_fails(trim_run):
+    with pytest.raises(montecarlo.RecordError, match="runs missing"):
+        montecarlo.collect(trim_run, 6)
+
+
+def test_one_sample_has_no_sigma(tmp_path):
+    samples = montecarlo.collect(stand_in_run(tmp_path / "one", count=1), 1)
+    with pytest.raises(montecarlo.RecordError, match="sigma"):
+        montecarlo.statistics(samples, 400, 1500)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\n3,3,3000.000", "\n3,3,3000.000,1", "fields"),
+    ("\n3,3,3000.000", "\n3,3,three", "not a number"),
+    ("\n3,3,3000.000", "\n3,3,inf", "not finite"),
+    ("sample,seed", "sample,sead", "header"),
+    ("# generated by records/montecarlo.py", "# made by hand", "not a table"),
+])
+def test_garbled_table_fails(trim_run, tmp_path, old, new, message):
+    table = tmp_path / "montecarlo.csv"
+    montecarlo.main(["--run", str(trim_run), "--samples", "5", "--out", str(tmp_path / "montecarlo.md"), "--table",
+                     str(table), "--commit", "0", "--date", "0", "--seconds", "0"])
+    edit(table, old, new)
+    with pytest.raises(montecarlo.RecordError, match=message):
+        montecarlo.read_table(table)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(montecarlo.RecordError, match="cannot read"):
+        montecarlo.read_table(tmp_path / "none.csv")
