@@ -78,6 +78,6 @@ montecarlo: netlists $(CI_RUN)/spec/values.csv
 	$(PYTHON) records/histogram.py doc/records/montecarlo.csv doc/offset_histogram.png
 
 # CI's own spec run, whose 20 trim samples the longer run must repeat
-$(CI_RUN)/spec/values.csv: netlists
+$(CI_RUN)/spec/values.csv: $(wildcard spice/*.spice benches/*.sp benches/*.inc trim/*.py signoff/*.toml) | netlists
 	signoff run signoff/csa.toml --only spec -j $(JOBS) --out $(CI_RUN) || \
 	  echo "montecarlo: signoff run exited with status $$?; its trim samples are still compared"
