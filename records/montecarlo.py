@@ -77,6 +77,7 @@ class Samples:
     code: numpy.ndarray
     trim27: numpy.ndarray
     drift: dict
+    judged_sigma: float
 
     @property
     def trimmed(self):
@@ -138,8 +139,14 @@ def collect(run, count, corner="tt", temps=TEMPS):
         table["code"].append(int(base["trim_code"]))
         table["trim27"].append(base["offset_trim27_uv"])
 
+    # signoff's own sigma of the pre-trim offset, for the statistics to meet
+    sigmas = [value for (name, _, _), value in values.items() if name == "offset_pretrim_sigma"]
+    if len(sigmas) != 1:
+        raise RecordError(f"values.csv gives {len(sigmas)} offset_pretrim_sigma figures, not one")
+
     return Samples(numpy.array(table["seed"]), numpy.array(table["pretrim"]), numpy.array(table["code"]),
-                   numpy.array(table["trim27"]), {temp: numpy.array(values) for temp, values in drift.items()})
+                   numpy.array(table["trim27"]), {temp: numpy.array(values) for temp, values in drift.items()},
+                   sigmas[0])
 
 
 def compare(samples, other):
@@ -169,10 +176,14 @@ def statistics(samples, trimmed_limit, drift_limit):
         raise RecordError(f"{count} samples: a sigma needs two")
     drift = numpy.vstack([samples.drift[temp] for temp in sorted(samples.drift)])
     worst_drift = drift.max(axis=0)
+    sigma = float(numpy.std(samples.pretrim, ddof=1))
+    if abs(sigma - samples.judged_sigma) > 0.01:
+        raise RecordError(f"pre-trim sigma is {sigma:.3f} uV here and {samples.judged_sigma:.3f} uV in signoff's "
+                          "offset_pretrim_sigma")
     return {
         "count": count,
         "pretrim_mean": float(numpy.mean(samples.pretrim)),
-        "pretrim_sigma": float(numpy.std(samples.pretrim, ddof=1)),
+        "pretrim_sigma": sigma,
         "pretrim_min": float(numpy.min(samples.pretrim)),
         "pretrim_max": float(numpy.max(samples.pretrim)),
         "trimmed_mean": float(numpy.mean(samples.trim27)),
@@ -255,7 +266,8 @@ def page(figures, limit, run):
         "## 1. Offset before and after trim",
         "",
         "The pre-trim offset is taken at the middle code 16 and 27 C, and the trimmed offset with the chosen code "
-        "at 27 C. Both are input-referred, and sigma is the sample standard deviation.",
+        "at 27 C. Both are input-referred. Sigma is the sample standard deviation, and the pre-trim sigma equals that of "
+        "signoff's reported row `offset_pretrim_sigma` for the same run within 0.01 uV.",
         "",
         "| offset | mean (uV) | sigma (uV) | min (uV) | max (uV) |",
         "|---|---|---|---|---|",

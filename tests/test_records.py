@@ -193,7 +193,8 @@ def stand_in_run(folder, count=None, seed_shift=0):
                 values.append(f"offset_trimmed,tt sample {number},{abs(held):.3f},uV,schematic")
             else:
                 values.append(f"offset_drift,tt temp={temp} sample {number},{drift:.3f},uV,schematic")
-    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",1581.1,uV,schematic')
+    sigma = {5: "1581.1388300841897", 3: "1000.0", 1: "0"}[len(samples)]
+    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",{sigma},uV,schematic')
     (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     return folder
 
@@ -259,6 +260,13 @@ def test_record_and_table(trim_run, tmp_path):
     assert columns["offset_drift_105c_uv"].tolist() == [10, 1600, 30, 1500, 2]
 
 
+def test_sigma_against_signoff_row(trim_run):
+    edit(trim_run / "spec" / "values.csv", "1581.1388300841897", "1414.2135623730951")
+    samples = montecarlo.collect(trim_run, 5)
+    with pytest.raises(montecarlo.RecordError, match="1581.139 uV here and 1414.214"):
+        montecarlo.statistics(samples, 400, 1500)
+
+
 def test_shorter_run_that_differs_fails(trim_run, tmp_path):
     shorter = stand_in_run(tmp_path / "shorter", count=3)
     log = shorter / "spec" / "trim" / "tt_temp_105_sample_2" / "command.log"
@@ -292,6 +300,7 @@ def edit(path, old, new):
     (lambda run: edit(run.parent / "values.csv", "tt temp=-40 sample 5,", "tt temp=-40 sample 55,"),
      "offset_drift at -40 C in values.csv is None"),
     (lambda run: (run.parent / "values.csv").unlink(), "cannot read"),
+    (lambda run: edit(run.parent / "values.csv", "offset_pretrim_sigma", "offset_sigma"), "0 offset_pretrim_sigma"),
 ])
 def test_garbled_run_fails(trim_run, tmp_path, damage, message):
     damage(trim_run / "spec" / "trim")
