@@ -8,7 +8,7 @@ SEED   ?= 1
 TEMP   ?= 27
 CORNER ?= tt
 
-.PHONY: all netlists layout test step trim sizing signoff check clean crossings montecarlo
+.PHONY: all netlists layout test step trim sizing signoff check clean crossings montecarlo extraction
 
 all: netlists layout
 
@@ -69,7 +69,7 @@ CI_RUN    ?= build/records/ci_spec
 # each block's shortest bench at the six crossings of records/crossings.toml
 crossings: netlists layout
 	@start=$$(date +%s); status=0; commit=$$($(PYTHON) records/crossings.py --commit-only); \
-	signoff sim records/crossings.toml $(subst $(comma), ,$(SHORTEST)) --corner $(CROSSINGS) \
+	signoff sim records/crossings.toml $(subst $(comma), ,$(SHORTEST)) --corner $(CROSSINGS) --schematic \
 	  -j $(JOBS) --out build/records/crossings || status=$$?; \
 	$(PYTHON) records/crossings.py --benches $(SHORTEST) --values build/records/crossings/spec/values.csv \
 	  --commit "$$commit" --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --seconds $$(( $$(date +%s) - start )) \
@@ -92,3 +92,14 @@ montecarlo: netlists layout $(CI_RUN)/spec/values.csv
 $(CI_RUN)/spec/values.csv: $(wildcard spice/*.spice benches/*.sp benches/*.inc trim/*.py signoff/*.toml layout/*.tcl) | netlists layout
 	signoff run signoff/csa.toml --only spec -j $(JOBS) --out $(CI_RUN) || \
 	  echo "montecarlo: signoff run exited with status $$?; its trim samples are still compared"
+
+# each row's worst figure on the schematic beside the same with the extracted core
+BENCHES = gain network loop ac psrr noise supply step startup dac trim
+
+extraction: netlists layout $(CI_RUN)/spec/values.csv
+	signoff sim signoff/csa.toml $(BENCHES) --schematic -j $(JOBS) --out build/records/schematic || \
+	  echo "extraction: signoff sim exited with status $$?; its figures are still compared"
+	$(PYTHON) records/extraction.py --schematic build/records/schematic --extracted $(CI_RUN) \
+	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) --schematic" \
+	  --extracted-command "signoff run signoff/csa.toml --only spec" \
+	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --out doc/records/extraction.md

@@ -44,9 +44,9 @@ namespace eval csa_trimdac {
     # Active units, top row first: 4 3 2 1 0 bits, O offset unit (xu31),
     # R reference, D dummy. Point-symmetric about the centre unit.
     variable map {
-        3R4 R4R 4R3 R24 14R 3R4 43R R42 RDR
-        0RO
-        RDR 24R R34 4R3 R41 4R2 4R3 R4R 4R3
+        3R4 R4R 4R3 R24 14R 3R4 43R R42 DDR
+        0DO
+        RDD 24R R34 4R3 R41 4R2 4R3 R4R 4R3
     }
 }
 

@@ -45,8 +45,8 @@ xinvn4  trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * The sink at ib draws its current from N replicas of the unit, each
 * diode-connected through its own a switch, so the gate line is ib itself
 * and a replica's source sees nearly the Vsd of a steered unit. Then
-* Iu = I(ib) / N: to change Iu, add or remove xref lines (N = 23 gives
-* 40 nA from the 0.92 uA sink at tt, a 0.60 mV step). A single wide diode is no substitute: at these
+* Iu = I(ib) / N: to change Iu, add or remove xref lines (N = 20 gives
+* 46 nA from the 0.92 uA sink at tt, a 0.58 mV step with the op-amp as drawn). A single wide diode is no substitute: at these
 * sizes the kit's pfet_01v8 current is far from proportional to W or nf.
 xref1   ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref2   ib   ib   vss vdd ib   vdd csa_trimdac_unit
@@ -68,13 +68,10 @@ xref17  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref18  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref19  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref20  ib   ib   vss vdd ib   vdd csa_trimdac_unit
-xref21  ib   ib   vss vdd ib   vdd csa_trimdac_unit
-xref22  ib   ib   vss vdd ib   vdd csa_trimdac_unit
-xref23  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 
 * gate line decoupling
 * Referenced to vdd, so ripple on vdd leaves Vsg of the units unchanged.
-* The gates of the 53 sources add about 9 pF to vdd, so the line slews for
+* The gates of the 52 sources add about 9 pF to vdd, so the line slews for
 * about 10 us after the sink turns on.
 xcgate  ib   vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, bottom plate on vdd
 

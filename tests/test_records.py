@@ -169,7 +169,7 @@ def test_extracted_values_fail(tmp_path):
 TEMPS = (-40, 105)
 
 
-def stand_in_run(folder, count=None, seed_shift=0):
+def stand_in_run(folder, count=None, seed_shift=0, netlist="schematic"):
     """A signoff sim trim folder built from the samples of records_trim_samples.csv."""
     lines = (CASES / "records_trim_samples.csv").read_text().splitlines()
     samples = [dict(zip(lines[0].split(","), map(float, line.split(",")))) for line in lines[1:]][:count]
@@ -190,11 +190,11 @@ def stand_in_run(folder, count=None, seed_shift=0):
                 f"offset_trimmed_uv = {abs(held):.3f}\noffset_drift_uv = {drift:.3f}\n"
                 f"offset_trim27_uv = {sample['offset_trim27_uv']:.3f}\ndac_slope_uv = 620.000\n")
             if temp is None:
-                values.append(f"offset_trimmed,tt sample {number},{abs(held):.3f},uV,schematic")
+                values.append(f"offset_trimmed,tt sample {number},{abs(held):.3f},uV,{netlist}")
             else:
-                values.append(f"offset_drift,tt temp={temp} sample {number},{drift:.3f},uV,schematic")
+                values.append(f"offset_drift,tt temp={temp} sample {number},{drift:.3f},uV,{netlist}")
     sigma = {5: "1581.1388300841897", 3: "1000.0", 1: "0"}[len(samples)]
-    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",{sigma},uV,schematic')
+    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",{sigma},uV,{netlist}')
     (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     return folder
 
@@ -343,3 +343,20 @@ def test_garbled_table_fails(trim_run, tmp_path, old, new, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(montecarlo.RecordError, match="cannot read"):
         montecarlo.read_table(tmp_path / "none.csv")
+
+
+def test_record_of_the_extracted_core(tmp_path):
+    out, table = tmp_path / "montecarlo.md", tmp_path / "montecarlo.csv"
+    run = stand_in_run(tmp_path / "run", netlist="layout")
+    code = montecarlo.main(["--run", str(run), "--samples", "5", "--out", str(out), "--table", str(table),
+                            "--commit", "0123abcd", "--date", "2026-12-25", "--seconds", "9"])
+    assert code == 0
+    assert "with the drawn core extracted by Magic" in out.read_text()
+    assert "layout, corner tt" in table.read_text().splitlines()[0]
+
+
+def test_runs_of_different_netlists_do_not_compare(tmp_path):
+    longer = montecarlo.collect(stand_in_run(tmp_path / "longer", netlist="layout"), 5)
+    shorter = montecarlo.collect(stand_in_run(tmp_path / "shorter", count=3), 3)
+    with pytest.raises(montecarlo.RecordError, match="schematic"):
+        montecarlo.compare(longer, shorter)
