@@ -32,6 +32,12 @@ build/layout/csa_core.gds: layout/csa_core.tcl layout/csa_opamp.tcl layout/csa_t
 	$(MAGIC) layout/csa_core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	@test -s $@ || (echo "layout: Magic wrote no $@; see build/layout.log" >&2; tail -20 build/layout.log; false)
 
+# picture of the drawn core for the README; KLayout's Python module draws it
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+doc/csa_core_layout.png: build/layout/csa_core.gds doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
+
 # tests of the project's own measurements
 test: netlists
 	$(PYTHON) -m pytest -q

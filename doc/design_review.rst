@@ -40,10 +40,15 @@ model, which is not built yet. Each result ends with the letter of the run that 
    * - B
      - ``signoff run signoff/csa_schematic.toml`` (bench ``headroom``, row ``headroom_budget``), 2026-12-25
      - tt, ss_cold, ff_hot, ff_hot_lv and fs_hot_lv, the five locked corners
-     - After the changes named for run A
+     - After the changes named for run A, before the core was drawn
+   * - E
+     - ``signoff run signoff/csa_schematic.toml``, 2026-12-25, commit 999be59
+     - The five locked corners
+     - The core drawn, and the op-amp's schematic fingered as the layout draws it
 
-The figures of runs A and T have not been taken again on the tree of run B. Only the headroom figures of
-run B are newer.
+The figures of runs A and T have not been taken again on the trees of runs B and E. Run E repeats run B's
+bench on the schematic as drawn. The figures of the whole circuit with the drawn core extracted are in the
+README (its run C), not here.
 
 2. Cases of the plan
 ====================
@@ -250,7 +255,8 @@ crossing that it ran, so none is rated high.
      - Bench ``headroom``; binding row ``headroom_budget`` of ``signoff/csa_schematic.toml`` at fs_hot_lv
      - -25.7 mV at fs_hot_lv against 50, with xmpc in triode and the load at 17 mV (M6A), 9 mV (M6B) and
        38 mV (M5B) (B). The output device keeps 56 mV there (B), against 49 mV before M8 went to 14 um.
-       Open in ``signoff/pending``.
+       With the devices fingered as drawn: -28.0 mV at fs_hot_lv (xmpc; M6A 2 mV, M6B 14 mV) and 48.8 mV
+       at ff_hot_lv (M6A) (E). Open in ``signoff/pending``.
    * - S2
      - xmpc sources vcn, the gate line of the fold cascodes, and in triode it passed supply ripple into the
        folds (PSRR 31.7 dB in an earlier cut). At sf, 105 C, 1.62 V it keeps 41 mV while the headroom
@@ -262,7 +268,9 @@ crossing that it ran, so none is rated high.
        on the schematic alone in ``signoff/csa_schematic.toml``.
      - Bench ``headroom``; row ``headroom_budget`` of ``signoff/csa_schematic.toml``
      - xmpc at -25.7 mV at fs_hot_lv, the case foreseen here (S1). 52 mV or more at the other four corners,
-       smallest 52.1 mV at ff_hot (M5B) (B). The sf crossing is not a locked corner and was not run.
+       smallest 52.1 mV at ff_hot (M5B) (B). xmpc at -28.0 mV at fs_hot_lv with the devices fingered as
+       drawn (E). The sf crossing at 105 C and 1.62 V is not a locked corner and was not run again; the
+       crossings record (``doc/records/crossings.md``) runs sf at -40 C and 1.62 V.
    * - S3
      - The start-up bench sets only pg and ng by ``.ic`` with ``uic``, so the DAC's gate line starts at 0 V
        with every unit on, and it runs at code 16 alone, where the DAC's halves cancel. With every PMOS gate

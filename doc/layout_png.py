@@ -27,7 +27,7 @@ def main(gds, png):
     view.zoom_fit()
     box = view.box()
     height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":

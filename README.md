@@ -49,51 +49,93 @@ The top level is the subcircuit `csa` in `spice/csa.spice`. Its pins are listed 
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | ground | |
 
-A rising trim code raises `out`. One code step moves the input-referred offset by about 0.6 mV, and the range
-is about -9.6 to +9.0 mV.
+A rising trim code raises `out`. One code step moves the input-referred offset by 0.57 to 0.64 mV over the
+five corners, and the range is -9.15 to +8.58 mV at ss_cold and wider at the other corners (extracted core, run C
+below).
 
 ## 3. Results
 
-The table gives the worst figure over the four locked corners (tt; ss at 1.62 V and -40 C with high resistors
-and capacitors; ff at 1.98 V and 105 C with low ones; ff at 1.62 V and 105 C with low ones) and the corner where
-it occurs. Every figure comes from one run of `signoff run signoff/csa.toml` on 2026-12-25, on the schematic
-(transistors with estimated wire loads); no layout is drawn yet, so no figure is from an extracted layout, and
-no figure is from the model, which is not built yet. Offset rows use 20 fixed-seed mismatch samples at tt.
+The rows are judged by `signoff run` on the three configurations of `signoff/`. The whole circuit
+(`signoff/csa.toml`) is simulated with the drawn core, extracted by Magic with its wiring capacitance, inside
+the schematic bias and network; the drawn core alone (`signoff/csa_core.toml`) is checked for DRC and LVS and
+its loop simulated the same way; the headroom bench, which reads devices by their schematic names, runs on the
+schematic (`signoff/csa_schematic.toml`). The runs behind the figures below are these.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | schematic |
-| `function`: the same at every corner | at most 15 mV | 2.27 mV | ff_hot_lv | schematic |
-| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.42 % | ff_hot_lv | schematic (limit set for the extracted core) |
-| `offset_trimmed` | at most 400 uV | 294 uV | tt, sample 8 | schematic |
-| `offset_drift`, -40 and 105 C | at most 1500 uV | 451 uV | tt, -40 C, sample 7 | schematic |
-| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 41.5 dB | ff_hot_lv, code 31 | schematic (limit set for the extracted core) |
-| `phase_margin` with 10 pF | at least 60 deg | 78.8 deg | ff_hot | schematic (limit set for the extracted core) |
-| `bandwidth`, closed loop | at least 400 kHz | 520 kHz | ss_cold | schematic (limit set for the extracted core) |
-| `supply_current` | at most 300 uA | 118 uA | tt | schematic |
-| `input_resistance` | at least 25 kOhm | 28.7 kOhm | ff_hot | schematic |
-| `startup` from the zero-current state | at most 50 us | 2.16 us | ss_cold | schematic |
-| `model_bandwidth` | at most 10 % | not measured | | the model is not built |
-| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 597 / 625 uV | ff_hot / ss_cold | schematic |
-| `dac_monotonic` | 1 | 1 | every corner | schematic |
-| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8965 / 9566 uV | ff_hot | schematic |
+| run | command | netlist |
+|---|---|---|
+| C | `signoff run signoff/csa.toml`, 2026-12-25, commit 999be59 | extracted core, schematic bias and network |
+| D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 999be59 | extracted core |
+| E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 999be59 | schematic |
+| X | `make extraction`, 2026-12-25 (`doc/records/extraction.md`) | schematic beside extracted core |
 
-The reported and stretch rows of the same run follow.
+The five locked corners are tt; ss at 1.62 V and -40 C with high resistors and capacitors (`ss_cold`); ff at
+1.98 V and 105 C with low ones (`ff_hot`); ff at 1.62 V and 105 C with low ones (`ff_hot_lv`); and the kit's fs
+skew (slow NMOS, fast PMOS) at 1.62 V and 105 C with low ones (`fs_hot_lv`). The table gives each row's worst
+figure over them and where it falls. Offset rows use 20 fixed-seed mismatch samples at tt. The schematic column
+is the worst figure of the same row with the core as a schematic (run X).
+
+| row | limit | worst, extracted core | where | worst, schematic | run |
+|---|---|---|---|---|---|
+| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | SCH_function_tt | C |
+| `function`: the same at every corner | at most 15 mV | 5.28 mV | fs_hot_lv | SCH_function | C |
+| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.47 % | fs_hot_lv | SCH_gain_error | C |
+| `offset_trimmed` | at most 400 uV | 265 uV | tt, sample 14 | SCH_offset_trimmed | C |
+| `offset_drift`, -40 and 105 C | at most 1500 uV | 343 uV | tt, -40 C, sample 4 | SCH_offset_drift | C |
+| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 34.9 dB | fs_hot_lv, code 0 | SCH_psrr_1mhz | C |
+| `phase_margin` with 10 pF | at least 60 deg | 76.2 deg | fs_hot_lv | SCH_phase_margin | C, D |
+| `bandwidth`, closed loop | at least 400 kHz | 654 kHz | ss_cold | SCH_bandwidth | C |
+| `supply_current` | at most 300 uA | 108 uA | tt | SCH_supply_current | C |
+| `input_resistance` | at least 25 kOhm | 28.2 kOhm | fs_hot_lv | SCH_input_resistance | C |
+| `startup` from the zero-current state | at most 50 us | 2.44 us | ss_cold | SCH_startup | C |
+| `model_bandwidth` | at most 10 % | not measured | | | the model is not built |
+| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 571 / 642 uV | ss_cold / fs_hot_lv | SCH_dac_step | C |
+| `dac_monotonic` | 1 | 1 | every corner | 1 | C |
+| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8580 / 9151 uV | ss_cold | SCH_dac_range | C |
+| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 516 uV, missed | sample 2 | SCH_dac_step_min_mismatch | C |
+| `dac_step_max_mismatch`, `dac_monotonic_mismatch` | 700 uV, 1 | 672 uV, 1 | sample 1 | | C |
+| `headroom_budget`, the plan's (project row) | at least 50 mV | | | -28.0 mV, missed | fs_hot_lv, E |
+| drawn core: DRC, LVS | zero errors, match | met | | | D |
+
+The reported and stretch rows of run C follow.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| `offset_pretrim_sigma` | reported | 1565 uV | tt, 20 samples |
+| `offset_pretrim_sigma` | reported | 1308 uV | tt, 20 samples |
 | `overshoot` | reported | 0 % | every corner |
-| `psrr_1mhz_40db` | at least 40 dB | 41.8 dB, met | ff_hot_lv |
-| `noise_10k` | at most 50 nV/rtHz | 63.3 nV/rtHz, missed | ss_cold |
-| `headroom_budget` (plan) | at least 50 mV | 53.6 mV, met | ff_hot |
-| `gain_margin_budget` (plan) | at least 10 dB | 19.6 dB, met | ff_hot |
+| `psrr_1mhz_40db` | at least 40 dB | 35.4 dB, missed | fs_hot_lv |
+| `noise_10k` | at most 50 nV/rtHz | 56.3 nV/rtHz, missed | ff_hot_lv |
+| `gain_margin_budget` (plan) | at least 10 dB | 17.0 dB, met | fs_hot_lv |
 
-The run ends SIGNOFF OPEN: every check passes except the open items of `signoff/pending`, which CI prints.
-Those are the Verilog-A model and its bandwidth row, the drawn core, two of the three planted faults, the
-corner crossings, the missed noise stretch row and the plan budgets listed there.
+Runs C and E end SIGNOFF OPEN and run D ends SIGNOFF PASS: every check passes except the open items of
+`signoff/pending`, which CI prints. Those are the Verilog-A model and its bandwidth row, the plain-Miller
+fault that waits for it, the headroom budget at fs_hot_lv and ff_hot_lv (three recorded attempts in
+`doc/notes/opamp-load-headroom-fs.md`), the DAC's smallest step under mismatch, the two missed stretch rows,
+two plan budgets, two expected misses of the sizing sheet, the review findings S3 to S5, and one fault of the
+sign-off command's labels.
 
-## 4. Tools and commands
+Three records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
+corners (`make crossings`, on the schematic), the trim search over 200 mismatch samples (`make montecarlo`,
+MC_SUMMARY) with the histogram `doc/offset_histogram.png`, and each row's worst figure on the schematic
+beside the extracted core (`make extraction`).
+
+## 4. Layout
+
+The core (`csa_opamp` and `csa_trimdac`) is drawn by `layout/csa_core.tcl`, which sources one Magic script a
+block (`layout/csa_opamp.tcl`, `layout/csa_trimdac.tcl`). Every device comes from the kit's generators and
+every wire is painted at computed coordinates, with no router. The core is 186.7 x 246.8 um (46,064 um2),
+the op-amp above the DAC across a 12 um routing channel. `make layout` writes `build/layout/csa_core.gds`
+(never committed), and `doc/csa_core_layout.png` is drawn from it by `doc/layout_png.py`.
+
+| block | matching drawn |
+|---|---|
+| input pair | eight 20/1 units of two fingers in two rows, ABBA over BAAB, in one n-well tied to `tail`, dummy fingers at the row ends |
+| fold sinks, cascodes, load | M3 ABBA in one diffusion; M4 units ABBA and M5 ABBA with end dummies; M6 units ABBAABBA with end dummies |
+| fold nodes | `folda` and `foldb` on adjacent met1 columns of equal span, crossing the channel side by side |
+| trim DAC | 32 units and 20 reference units in one 3 x 19 array, point-symmetric, in a ring of dummy units |
+| guard rings | a tap ring round every device row of the op-amp, an n-tap ring round the DAC array and a p-tap ring round the DAC |
+| capacitors | Cc's bottom plate (met3) on `out`, its top plate on `foldb` |
+
+## 5. Tools and commands
 
 The project needs these tools on the machine:
 
@@ -101,45 +143,57 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command (`signoff help`); only its last line SIGNOFF PASS means signed off |
 | ngspice 45 and libngspice | every bench, the trim search (one session a sample) and the sizing sheet |
-| sky130A under `PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
-| Python 3.11 with numpy and pytest | trim search, sizing sheet, tests (`.ci/run` installs numpy and pytest) |
+| Magic 8.3 | draws the core from `layout/*.tcl`; signoff also runs it for DRC, extraction and LVS, with Netgen and KLayout |
+| sky130A under `PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and Magic's device generators |
+| Python 3.11 with numpy and pytest | trim search, sizing sheet, records, tests (`.ci/run` installs numpy and pytest) |
 | GNU make | the commands below |
 
-The main job, the whole circuit's power-up and -15 to +15 mV step at the typical corner:
+The main job, the whole circuit's power-up and -15 to +15 mV step at the typical corner, with the drawn core:
 
     make step
 
-The tests of the project's own measurements (trim search, sizing sheet, op-amp polarity, trim bookkeeping):
+The tests of the project's own measurements (trim search, sizing sheet, op-amp polarity, trim bookkeeping,
+records):
 
     make test
 
-Other targets: `make trim SEED=3 TEMP=105` runs the trim search of one mismatch sample by hand and prints the
-27 C pre-trim offset and code; `make sizing` prints the sizing sheet against ngspice; `make signoff` runs the
-whole sign-off. `.ci/run` installs what it uses, rebuilds the generated netlists, runs the tests, runs
-`signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and sign-off's time.
+Other targets: `make layout` draws the core into `build/layout/csa_core.gds`; `make trim SEED=3 TEMP=105` runs
+the trim search of one mismatch sample by hand and prints the 27 C pre-trim offset and code; `make sizing`
+prints the sizing sheet against ngspice; `make signoff` runs the three configurations. `make crossings`,
+`make montecarlo` and `make extraction` write the records of `doc/records/` (`JOBS=3` cores by default;
+`make montecarlo` installs matplotlib for its histogram). `.ci/run` installs what it uses, rebuilds the
+generated netlists and the layout, runs the tests, runs `signoff run` on every configuration in `signoff/`,
+then prints `signoff/pending` and sign-off's time.
 
-## 5. Files
+## 6. Files
 
-The design is held as hand-written SPICE, one block a file, with generated files marked as such.
+The design is held as hand-written SPICE, one block a file, and hand-written Magic scripts, with generated
+files marked as such.
 
 | file | contents |
 |---|---|
 | `spice/csa.spice` | top level `csa`: bias, core, network |
 | `spice/csa_bias.spice` | beta-multiplier constant-gm bias with start-up; legs `ib_amp` (5 uA) and `ib_dac` |
 | `spice/csa_core.spice` | the core: `csa_opamp` and `csa_trimdac` |
-| `spice/csa_opamp.spice` | folded-cascode op-amp with cascode compensation |
-| `spice/csa_trimdac.spice` | 5-bit current-steering trim DAC, 32 unit instances |
+| `spice/csa_opamp.spice` | folded-cascode op-amp with cascode compensation, fingered as drawn |
+| `spice/csa_trimdac.spice` | 5-bit current-steering trim DAC, 32 unit instances and 20 reference units |
 | `spice/csa_network.spice` | 42 res_high_po units, generated by `spice/gen_network.py` |
+| `layout/` | Magic scripts of the core (`csa_core.tcl`) and its two blocks |
 | `benches/*.sp` | ngspice benches, one for each row family; `benches/headroom.sp` is generated by `benches/gen_headroom.py` |
 | `trim/` | the trim search, a command bench of signoff and `make trim` |
 | `sizing/` | the sizing sheet and its open-loop bench |
-| `signoff/csa.toml` | cells, benches, the project's own rows and planted faults; includes the locked `signoff/csa.limits.toml` |
+| `records/` | generators of the records and `records/crossings.toml`, the crossings' configuration |
+| `signoff/csa.toml` | the whole circuit: cells, benches, the project's own rows and a planted fault; includes the locked `signoff/csa.limits.toml` |
+| `signoff/csa_core.toml` | the drawn core, its loop row and the layout fault; includes the locked `signoff/csa_core.limits.toml` |
+| `signoff/csa_schematic.toml` | the headroom bench on the schematic |
 | `signoff/pending` | open items |
-| `tests/` | pytest tests, stand-in decks in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests, stand-in decks and values in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/design_review.rst` | each design review case with its fix, the test or run that covers it and its result |
 | `doc/notes/` | one short note for each design failure met, with its cause and fix |
+| `doc/records/` | records of runs too long for CI, each generated by a script in `records/` |
+| `doc/csa_core_layout.png`, `doc/offset_histogram.png` | plots generated by `doc/layout_png.py` and `records/histogram.py` |
 
-## 6. Design notes
+## 7. Design notes
 
 The two references the design follows are "Op-amp design (gain, bandwidth, phase margin)" (Japanese) for the
 two-stage op-amp, its PSRR through Cc and cascode compensation as the cure, and "Chapters 9-10: feedback and

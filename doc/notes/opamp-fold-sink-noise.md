@@ -17,3 +17,12 @@ The sinks are now 4.5/9 um: four times less W/L, which lowers gm3, and more gate
 the mirror of the sink line were lengthened to match. The bench now gives 62 nV/rtHz at tt. The stretch row
 is still missed; the sinks and the input resistors (32.5 nV/rtHz together) remain the main contributors.
 A longer sink raises its Vdsat, which the cascode bias has to follow (see opamp-cascode-bias-spread.md).
+
+## Attempt before the core was drawn
+
+One more attempt at the stretch row, on the schematic (`signoff sim` of the noise, loop and headroom benches
+at tt, ss_cold, ff_hot and fs_hot_lv): the sinks at 9/18 um, four times the gate area at the same W/L. The
+noise fell from 60 to 51.1..52.4 nV/rtHz, still above 50, while the sinks' own margin fell to 22 mV at
+fs_hot_lv and 37 mV at ff_hot_lv, and the loop gain at 100 Hz fell from 48 to 45 dB at fs_hot_lv (larger
+Vdsat at the longer length). The change was not kept. With the devices fingered as drawn the tail runs at
+19.9 uA, which raises gm1, and the extracted core gives 53.6 to 56.3 nV/rtHz.
