@@ -15,14 +15,9 @@ namespace eval core {
     variable wire    0.4
 }
 
-proc core::g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc core::r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+# the op-amp script's grid snap and box painter serve here too
+interp alias {} core::g {} opamp::g
+interp alias {} core::r {} opamp::r
 
 proc core::via2 {x y} {
     r met2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

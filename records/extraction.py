@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if not __package__:
     sys.path.insert(0, str(ROOT))
 
-from records.crossings import BUDGETS, RecordError, Row, commit, load, number, read_values  # noqa: E402
+from records.crossings import BUDGETS, RecordError, Row, commit, load, netlist_of, number, read_values  # noqa: E402
 
 
 def rows_of(specs):
@@ -50,22 +50,6 @@ def compare(rows, schematic, extracted):
     if not table:
         raise RecordError("no row is measured in both runs")
     return table
-
-
-EXTRACTED = "extracted by Magic"
-
-
-def netlist_of(run):
-    """'extracted' when every deck of a signoff run folder simulated Magic's extraction of the core, 'schematic'
-    when none did. signoff's values.csv names both 'schematic' for a configuration of kind models, so the decks'
-    own cell files are read instead."""
-    files = sorted(Path(run).glob("spec/*/*/cells.spice"))
-    if not files:
-        raise RecordError(f"{run} holds no deck's cells.spice")
-    kinds = {EXTRACTED in path.read_text() for path in files}
-    if len(kinds) != 1:
-        raise RecordError(f"{run} mixes decks with and without the extracted core")
-    return "extracted" if kinds.pop() else "schematic"
 
 
 def cell(row, found):

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if not __package__:
     sys.path.insert(0, str(ROOT))
 
-from records.crossings import RecordError, commit, load, read_values  # noqa: E402
+from records.crossings import RecordError, commit, load, netlist_of, read_values  # noqa: E402
 
 CODES = 32
 TEMPS = (-40, 105)
@@ -104,10 +104,8 @@ def collect(run, count, corner="tt", temps=TEMPS):
         extra = sorted(set(runs) - expected, key=str)[:5]
         raise RecordError(f"{folder}: runs missing {missing}, unexpected {extra}")
 
-    values, netlists = read_values(Path(run) / "spec" / "values.csv")
-    if len(netlists) != 1 or not netlists <= set(NETLISTS):
-        raise RecordError(f"values come from {', '.join(sorted(netlists))}, not the schematic alone nor the "
-                          f"extracted core alone")
+    values, _ = read_values(Path(run) / "spec" / "values.csv")
+    netlist = netlist_of(run)
 
     table = {name: [] for name in ("seed", "pretrim", "code", "trim27")}
     drift = {temp: [] for temp in temps}
@@ -148,7 +146,7 @@ def collect(run, count, corner="tt", temps=TEMPS):
 
     return Samples(numpy.array(table["seed"]), numpy.array(table["pretrim"]), numpy.array(table["code"]),
                    numpy.array(table["trim27"]), {temp: numpy.array(values) for temp, values in drift.items()},
-                   sigmas[0], netlists.pop())
+                   sigmas[0], netlist)
 
 
 def compare(samples, other):
@@ -213,8 +211,8 @@ def limits(config):
 
 # netlist kinds of signoff's values.csv, as the record words them
 NETLISTS = {
-    "schematic": "on the schematic (transistors with estimated wire loads)",
-    "layout": "with the drawn core extracted by Magic (capacitance only) inside the schematic bias and network",
+    "schematic": "on the schematic (transistors, without the drawn core's wiring capacitance)",
+    "extracted": "with the drawn core extracted by Magic (capacitance only) inside the schematic bias and network",
 }
 
 

@@ -183,6 +183,8 @@ def stand_in_run(folder, count=None, seed_shift=0, netlist="schematic"):
             held = sample["offset_trim27_uv"] + drift
             run = runs / name
             run.mkdir(parents=True)
+            core = "* csa_core, extracted by Magic\n" if netlist == "extracted" else "* csa_core\n"
+            (run / "cells.spice").write_text(core + ".subckt csa_core inp inn out\n.ends csa_core\n")
             (run / "header.spice").write_text(f"* tt sample {number}\n.param mismatch_factor=1\n"
                                               f".option seed={number + seed_shift} \n")
             (run / "command.log").write_text(
@@ -190,11 +192,11 @@ def stand_in_run(folder, count=None, seed_shift=0, netlist="schematic"):
                 f"offset_trimmed_uv = {abs(held):.3f}\noffset_drift_uv = {drift:.3f}\n"
                 f"offset_trim27_uv = {sample['offset_trim27_uv']:.3f}\ndac_slope_uv = 620.000\n")
             if temp is None:
-                values.append(f"offset_trimmed,tt sample {number},{abs(held):.3f},uV,{netlist}")
+                values.append(f"offset_trimmed,tt sample {number},{abs(held):.3f},uV,schematic")
             else:
-                values.append(f"offset_drift,tt temp={temp} sample {number},{drift:.3f},uV,{netlist}")
+                values.append(f"offset_drift,tt temp={temp} sample {number},{drift:.3f},uV,schematic")
     sigma = {5: "1581.1388300841897", 3: "1000.0", 1: "0"}[len(samples)]
-    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",{sigma},uV,{netlist}')
+    values.append(f'offset_pretrim_sigma,"tt, sigma of {len(samples)} samples",{sigma},uV,schematic')
     (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     return folder
 
@@ -347,16 +349,16 @@ def test_missing_table_fails(tmp_path):
 
 def test_record_of_the_extracted_core(tmp_path):
     out, table = tmp_path / "montecarlo.md", tmp_path / "montecarlo.csv"
-    run = stand_in_run(tmp_path / "run", netlist="layout")
+    run = stand_in_run(tmp_path / "run", netlist="extracted")
     code = montecarlo.main(["--run", str(run), "--samples", "5", "--out", str(out), "--table", str(table),
                             "--commit", "0123abcd", "--date", "2026-12-25", "--seconds", "9"])
     assert code == 0
     assert "with the drawn core extracted by Magic" in out.read_text()
-    assert "layout, corner tt" in table.read_text().splitlines()[0]
+    assert "extracted, corner tt" in table.read_text().splitlines()[0]
 
 
 def test_runs_of_different_netlists_do_not_compare(tmp_path):
-    longer = montecarlo.collect(stand_in_run(tmp_path / "longer", netlist="layout"), 5)
+    longer = montecarlo.collect(stand_in_run(tmp_path / "longer", netlist="extracted"), 5)
     shorter = montecarlo.collect(stand_in_run(tmp_path / "shorter", count=3), 3)
     with pytest.raises(montecarlo.RecordError, match="schematic"):
         montecarlo.compare(longer, shorter)

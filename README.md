@@ -76,22 +76,22 @@ is the worst figure of the same row with the core as a schematic (run X).
 
 | row | limit | worst, extracted core | where | worst, schematic | run |
 |---|---|---|---|---|---|
-| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | SCH_function_tt | C |
-| `function`: the same at every corner | at most 15 mV | 5.28 mV | fs_hot_lv | SCH_function | C |
-| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.47 % | fs_hot_lv | SCH_gain_error | C |
-| `offset_trimmed` | at most 400 uV | 265 uV | tt, sample 14 | SCH_offset_trimmed | C |
-| `offset_drift`, -40 and 105 C | at most 1500 uV | 343 uV | tt, -40 C, sample 4 | SCH_offset_drift | C |
-| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 34.9 dB | fs_hot_lv, code 0 | SCH_psrr_1mhz | C |
-| `phase_margin` with 10 pF | at least 60 deg | 76.2 deg | fs_hot_lv | SCH_phase_margin | C, D |
-| `bandwidth`, closed loop | at least 400 kHz | 654 kHz | ss_cold | SCH_bandwidth | C |
-| `supply_current` | at most 300 uA | 108 uA | tt | SCH_supply_current | C |
-| `input_resistance` | at least 25 kOhm | 28.2 kOhm | fs_hot_lv | SCH_input_resistance | C |
-| `startup` from the zero-current state | at most 50 us | 2.44 us | ss_cold | SCH_startup | C |
+| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | 0.86 mV | C |
+| `function`: the same at every corner | at most 15 mV | 5.28 mV | fs_hot_lv | 5.18 mV | C |
+| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.47 % | fs_hot_lv | 0.49 % | C |
+| `offset_trimmed` | at most 400 uV | 265 uV | tt, sample 14 | 302 uV | C |
+| `offset_drift`, -40 and 105 C | at most 1500 uV | 343 uV | tt, -40 C, sample 4 | 333 uV | C |
+| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 34.9 dB | fs_hot_lv, code 0 | 35.7 dB | C |
+| `phase_margin` with 10 pF | at least 60 deg | 76.2 deg | fs_hot_lv | 76.3 deg | C, D |
+| `bandwidth`, closed loop | at least 400 kHz | 654 kHz | ss_cold | 688 kHz | C |
+| `supply_current` | at most 300 uA | 108 uA | tt | 108 uA | C |
+| `input_resistance` | at least 25 kOhm | 28.2 kOhm | fs_hot_lv | 28.2 kOhm | C |
+| `startup` from the zero-current state | at most 50 us | 2.44 us | ss_cold | 2.33 us | C |
 | `model_bandwidth` | at most 10 % | not measured | | | the model is not built |
-| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 571 / 642 uV | ss_cold / fs_hot_lv | SCH_dac_step | C |
+| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 571 / 642 uV | ss_cold / fs_hot_lv | 567 / 650 uV | C |
 | `dac_monotonic` | 1 | 1 | every corner | 1 | C |
-| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8580 / 9151 uV | ss_cold | SCH_dac_range | C |
-| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 516 uV, missed | sample 2 | SCH_dac_step_min_mismatch | C |
+| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8580 / 9151 uV | ss_cold | 8531 / 9098 uV | C |
+| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 516 uV, missed | sample 2 | 506 uV, missed | C |
 | `dac_step_max_mismatch`, `dac_monotonic_mismatch` | 700 uV, 1 | 672 uV, 1 | sample 1 | | C |
 | `headroom_budget`, the plan's (project row) | at least 50 mV | | | -28.0 mV, missed | fs_hot_lv, E |
 | drawn core: DRC, LVS | zero errors, match | met | | | D |
@@ -115,7 +115,8 @@ sign-off command's labels.
 
 Three records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
 corners (`make crossings`, on the schematic), the trim search over 200 mismatch samples (`make montecarlo`,
-MC_SUMMARY) with the histogram `doc/offset_histogram.png`, and each row's worst figure on the schematic
+on the extracted core: pre-trim sigma 1268 uV, trimmed offset at most 321 uV, drift at most 343 uV, no
+sample past either limit and none trimmed to an end code) with the histogram `doc/offset_histogram.png`, and each row's worst figure on the schematic
 beside the extracted core (`make extraction`).
 
 ## 4. Layout
@@ -124,7 +125,9 @@ The core (`csa_opamp` and `csa_trimdac`) is drawn by `layout/csa_core.tcl`, whic
 block (`layout/csa_opamp.tcl`, `layout/csa_trimdac.tcl`). Every device comes from the kit's generators and
 every wire is painted at computed coordinates, with no router. The core is 186.7 x 246.8 um (46,064 um2),
 the op-amp above the DAC across a 12 um routing channel. `make layout` writes `build/layout/csa_core.gds`
-(never committed), and `doc/csa_core_layout.png` is drawn from it by `doc/layout_png.py`.
+(never committed), and `make doc/csa_core_layout.png` draws the picture below from it with `doc/layout_png.py`.
+
+![The drawn core: the op-amp above, the trim DAC below](doc/csa_core_layout.png)
 
 | block | matching drawn |
 |---|---|
