@@ -5,17 +5,22 @@
 # puts the block's lower-left corner at the origin.
 
 namespace eval csa_trimdac {
-    # unit cell
-    variable wu 35.7
+    # unit cell: a stack of three 16 um fingers (xs its centre, xm its mid
+    # diffusion) and the switch pair at xp
+    variable wu 51.99
     variable hu 3.6
-    variable xs 16.615
-    variable xp 34.365
+    variable xs 24.76
+    variable xm 49.195
+    variable xp 50.655
     variable yo 2.65
     variable lane {-0.98 -1.45 -1.92 -2.39}
 
-    # array: 3 x 19 units in a ring of dummies
+    # array: 3 x 19 units in a ring of dummies; the east column is a narrow
+    # edge dummy, one 16 um finger wide, since a full column would take the
+    # block past the core's 250 um width budget
     variable ncol 5
     variable nrow 21
+    variable we 17.0
 
     # bus x in an active column
     variable bus
@@ -29,9 +34,9 @@ namespace eval csa_trimdac {
     variable south {vss -2.6 trim0 -3.1 trimb0 -3.6 trim1 -4.1 trimb1 -4.6
         trim2 -5.1 trimb2 -5.6 trim3 -6.1 trimb3 -6.6 trim4 -7.1 trimb4 -7.6}
 
-    # rings (centre lines)
-    variable nring {-1.2 -1.2 179.7 76.8}
-    variable pring {-3.5 -15.3 182.0 80.8}
+    # rings (centre lines); their east sides follow the edge column
+    variable nring {-1.2 -1.2 226.16 76.8}
+    variable pring {-3.5 -15.3 228.46 80.8}
 
     # inverters
     variable yp -9.8
@@ -42,11 +47,12 @@ namespace eval csa_trimdac {
     variable oy 16.9
 
     # Active units, top row first: 4 3 2 1 0 bits, O offset unit (xu31),
-    # R reference, D dummy. Point-symmetric about the centre unit.
+    # R reference, D dummy. Point-symmetric about the centre unit, which is
+    # a reference unit.
     variable map {
-        3R4 R4R 4R3 R24 14R 3R4 43R R42 DDR
-        0DO
-        RDD 24R R34 4R3 R41 4R2 4R3 R4R 4R3
+        3R4 R4R 4R3 R24 14R 3R4 43R R42 DDD
+        0RO
+        DDD 24R R34 4R3 R41 4R2 4R3 R4R 4R3
     }
 }
 
@@ -140,6 +146,7 @@ proc csa_trimdac::unit {} {
     variable wu
     variable hu
     variable xs
+    variable xm
     variable xp
     variable yo
     variable lane
@@ -150,25 +157,29 @@ proc csa_trimdac::unit {} {
     set ox 0
     set oy 0
     load csa_trimdac_unit
-    dev src sky130_fd_pr__pfet_01v8 $xs $yo w 1 l 16 nf 2 guard 0 botc 0
+    # the source: three series fingers, vdd | t1 | t2 | mid
+    dev src sky130_fd_pr__pfet_01v8 $xs $yo w 1 l 16 nf 3 guard 0 botc 0
     dev sw sky130_fd_pr__pfet_01v8 $xp $yo w 1 l 0.5 nf 2 guard 0 botc 0
     rect nwell 0 0 $wu $hu
 
-    # gate bridge
-    rect m1 [expr {$xs - 0.2}] [expr {$yo + 0.525}] [expr {$xs + 0.2}] [expr {$yo + 0.755}]
+    # gate bridges over the two inner diffusions
+    foreach dx {-8.145 8.145} {
+        rect m1 [expr {$xs + $dx - 0.2}] [expr {$yo + 0.525}] [expr {$xs + $dx + 0.2}] [expr {$yo + 0.755}]
+    }
 
     # mid: li loop under the a contact
     set l0 [expr {$yo - 1.06}]
     set l1 [expr {$yo - 0.89}]
-    rect li [expr {$xs + 16.205}] $l0 [expr {$xs + 16.375}] [expr {$yo - 0.6}]
+    rect li [expr {$xm - 0.085}] $l0 [expr {$xm + 0.085}] [expr {$yo - 0.6}]
     rect li [expr {$xp - 0.085}] $l0 [expr {$xp + 0.085}] [expr {$yo - 0.6}]
-    rect li [expr {$xs + 16.205}] $l0 [expr {$xp + 0.085}] $l1
+    rect li [expr {$xm - 0.085}] $l0 [expr {$xp + 0.085}] $l1
 
     # well tap under the lanes, tied by li to the source
     # The ring alone leaves the middle rows beyond the 15 um latch-up reach (LU.3).
-    rect nsd 1.0 [expr {$yo - 1.75}] 30.0 [expr {$yo - 1.25}]
-    rect nsc 1.2 [expr {$yo - 1.585}] 29.8 [expr {$yo - 1.415}]
-    rect li 0.24 [expr {$yo - 1.6}] 29.8 [expr {$yo - 1.4}]
+    set xt [expr {$xm - 3.105}]
+    rect nsd 1.0 [expr {$yo - 1.75}] [expr {$xt + 0.2}] [expr {$yo - 1.25}]
+    rect nsc 1.2 [expr {$yo - 1.585}] $xt [expr {$yo - 1.415}]
+    rect li 0.24 [expr {$yo - 1.6}] $xt [expr {$yo - 1.4}]
     rect li 0.24 [expr {$yo - 1.6}] 0.41 [expr {$yo - 0.6}]
 
     # drops: a, sela, selb, b
@@ -186,11 +197,41 @@ proc csa_trimdac::unit {} {
 }
 
 # ---------------------------------------------------------------------------
+# edge dummy: the first 16 um finger of a unit's source, which is what the
+# east units' switches face in a full column; every terminal on vdd
+# ---------------------------------------------------------------------------
+proc csa_trimdac::edge {} {
+    variable we
+    variable hu
+    variable yo
+    variable lane
+    variable ox
+    variable oy
+    set sox $ox
+    set soy $oy
+    set ox 0
+    set oy 0
+    load csa_trimdac_edge
+    dev stub sky130_fd_pr__pfet_01v8 8.47 $yo w 1 l 16 nf 1 guard 0 botc 0
+    rect nwell 0 0 $we $hu
+    # gate on the vdd diffusion
+    rect m1 0.165 [expr {$yo - 0.34}] 0.6 [expr {$yo + 0.755}]
+    # far diffusion to the vdd diffusion along the first lane
+    set yl [expr {$yo + [lindex $lane 0]}]
+    rect m1 0.21 [expr {$yl - 0.13}] 16.73 [expr {$yl + 0.13}]
+    rect m1 0.21 $yl 0.44 [expr {$yo - 0.6}]
+    rect m1 16.5 $yl 16.73 [expr {$yo - 0.6}]
+    set ox $sox
+    set oy $soy
+}
+
+# ---------------------------------------------------------------------------
 # the DAC
 # ---------------------------------------------------------------------------
 proc csa_trimdac_draw {} {
     namespace eval csa_trimdac {
         unit
+        edge
         load csa_trimdac
 
         # --- unit array
@@ -203,6 +244,13 @@ proc csa_trimdac_draw {} {
                     set t D
                 } else {
                     set t [string index [lindex $rows [expr {$r - 1}]] [expr {$c - 1}]]
+                }
+                if {$c == $ncol - 1} {
+                    # the narrow edge column, tied to vdd through its bus
+                    getcell csa_trimdac_edge child 0 0 parent [expr {$x + $ox}]um [expr {$y + $oy}]um
+                    select clear
+                    via1 [expr {$x + $bus(vdd)}] [expr {$y + $yo - 0.18}]
+                    continue
                 }
                 getcell csa_trimdac_unit child 0 0 parent [expr {$x + $ox}]um [expr {$y + $oy}]um
                 select clear
@@ -227,8 +275,9 @@ proc csa_trimdac_draw {} {
                     # gate, top and mid tied to vdd too
                     rect m1 [expr {$x + 0.165}] [expr {$y + $yo - 0.34}] [expr {$x + 0.6}] [expr {$y + $yo + 0.755}]
                     set yl [expr {$y + $yo + [lindex $lane 0]}]
-                    rect m1 [expr {$x + $xs - 0.115}] $yl [expr {$x + $xs + 0.115}] [expr {$y + $yo - 0.6}]
-                    rect m1 [expr {$x + $xs + 16.175}] $yl [expr {$x + $xs + 16.405}] [expr {$y + $yo - 0.6}]
+                    foreach xd [list [expr {$xs - 8.145}] [expr {$xs + 8.145}] $xm] {
+                        rect m1 [expr {$x + $xd - 0.115}] $yl [expr {$x + $xd + 0.115}] [expr {$y + $yo - 0.6}]
+                    }
                 } else {
                     via1 [expr {$x + $bus(ib)}] [expr {$y + $yo + 0.64}]
                 }
@@ -274,7 +323,7 @@ proc csa_trimdac_draw {} {
         set yi $north_at(ib)
         rect m1 [expr {$c1 + $bus(folda) - 0.66}] [expr {$ya - 0.13}] [expr {$c3 + $bus(folda) + 0.66}] [expr {$ya + 0.13}]
         rect m1 [expr {$c1 + $bus(foldb) - 0.16}] [expr {$yb - 0.13}] [expr {$c3 + $bus(foldb) + 0.16}] [expr {$yb + 0.13}]
-        rect m1 [expr {$c1 + $bus(ib) - 0.16}] [expr {$yi - 0.13}] 161.6 [expr {$yi + 0.13}]
+        rect m1 [expr {$c1 + $bus(ib) - 0.16}] [expr {$yi - 0.13}] [expr {($ncol - 1) * $wu + $we / 2.0 + 1.6}] [expr {$yi + 0.13}]
 
         # --- p-substrate tap ring
         lassign $pring px1 py1 px2 py2
@@ -283,25 +332,26 @@ proc csa_trimdac_draw {} {
         # --- north pins
         set yt 81.9
         foreach {net x y0} [list vss 12 [expr {$py2 + 0.135}] vdd 20 $vn \
-                ib 100.6 $yi folda 102.2 $ya foldb 103.2 $yb] {
+                ib [expr {2 * $wu + 29.2}] $yi folda [expr {2 * $wu + 30.8}] $ya foldb [expr {2 * $wu + 31.8}] $yb] {
             via1 $x $y0
             rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yt
             pin $net $x $yt
         }
 
-        # --- gate line capacitor over the east dummy column
-        dev cgate sky130_fd_pr__cap_mim_m3_1 160 68.5 w 16 l 16
+        # --- gate line capacitor over the east edge column
+        set cx [expr {($ncol - 1) * $wu + $we / 2.0}]
+        dev cgate sky130_fd_pr__cap_mim_m3_1 $cx 68.5 w 16 l 16
         # top plate: met4 out, landing 1.4 um clear of the capacitor
-        rect m4 159.6 76.0 160.4 78.45
-        via3 160.0 78.25
-        rect m3 159.75 77.95 161.05 78.7
-        via2 160.75 78.4
-        rect m2 160.56 78.2 161.5 78.6
-        via1 161.25 $yi
+        rect m4 [expr {$cx - 0.4}] 76.0 [expr {$cx + 0.4}] 78.45
+        via3 $cx 78.25
+        rect m3 [expr {$cx - 0.25}] 77.95 [expr {$cx + 1.05}] 78.7
+        via2 [expr {$cx + 0.75}] 78.4
+        rect m2 [expr {$cx + 0.56}] 78.2 [expr {$cx + 1.5}] 78.6
+        via1 [expr {$cx + 1.25}] $yi
         # bottom plate to the ring
-        via2 168.0 76.2
-        rect m2 167.87 76.2 168.13 $vn
-        via1 168.0 $vn
+        via2 [expr {$cx + 8.0}] 76.2
+        rect m2 [expr {$cx + 7.87}] 76.2 [expr {$cx + 8.13}] $vn
+        via1 [expr {$cx + 8.0}] $vn
 
         # --- bit inverters
         array set south_at $south

@@ -14,8 +14,9 @@
 .subckt csa_trimdac_unit a b sela selb gate vdd
 
 * source
-xsrct top  gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ a stack of two acts as L 32, beyond the models' L 20 bins
-xsrcb mid  gate top vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long for matching at 50 nA, about 0.9 % sigma at tt
+xsrc1 t1   gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ a stack of three acts as L 48, beyond the models' L 20 bins
+xsrc2 t2   gate t1  vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long for matching: at 48 nA the unit's current mismatch falls with L, not with W
+xsrc3 mid  gate t2  vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ (about 0.8 % sigma at tt against 1.2 % for a stack of two)
 
 * switches
 xswa  a    sela mid  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak inversion keeps mid low, so the source has headroom
@@ -45,8 +46,9 @@ xinvn4  trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * The sink at ib draws its current from N replicas of the unit, each
 * diode-connected through its own a switch, so the gate line is ib itself
 * and a replica's source sees nearly the Vsd of a steered unit. Then
-* Iu = I(ib) / N: to change Iu, add or remove xref lines (N = 20 gives
-* 46 nA from the 0.92 uA sink at tt, a 0.58 mV step with the op-amp as drawn). A single wide diode is no substitute: at these
+* Iu = I(ib) / N: to change Iu, add or remove xref lines (N = 19 gives
+* 48 nA from the 0.92 uA sink at tt, a 0.62 mV step with the op-amp as
+* drawn, the middle of the 0.54..0.70 mV window). A single wide diode is no substitute: at these
 * sizes the kit's pfet_01v8 current is far from proportional to W or nf.
 xref1   ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref2   ib   ib   vss vdd ib   vdd csa_trimdac_unit
@@ -67,12 +69,11 @@ xref16  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref17  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref18  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 xref19  ib   ib   vss vdd ib   vdd csa_trimdac_unit
-xref20  ib   ib   vss vdd ib   vdd csa_trimdac_unit
 
 * gate line decoupling
 * Referenced to vdd, so ripple on vdd leaves Vsg of the units unchanged.
-* The gates of the 52 sources add about 9 pF to vdd, so the line slews for
-* about 10 us after the sink turns on.
+* The gates of the 51 sources (48 um2 each) add about 14 pF to vdd, which
+* the sink slews at start-up.
 xcgate  ib   vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, bottom plate on vdd
 
 * bit 0, 1 unit
