@@ -72,11 +72,12 @@ CROSSINGS  = ss_cold_lv_lowrc,ss_hot_lv,ff_cold_hv,ff_hot_lv_highrc,sf_cold_lv,t
 SHORTEST   = startup,headroom,loop,gain,psrr,network,dac,step
 CI_RUN    ?= build/records/ci_spec
 
-# each block's shortest bench at the six crossings of records/crossings.toml
+# each block's shortest bench at the six crossings of records/crossings.toml, without mismatch samples,
+# whose rows the crossings do not judge
 crossings: netlists layout
 	@start=$$(date +%s); status=0; commit=$$($(PYTHON) records/crossings.py --commit-only); \
 	signoff sim records/crossings.toml $(subst $(comma), ,$(SHORTEST)) --corner $(CROSSINGS) --schematic \
-	  -j $(JOBS) --out build/records/crossings || status=$$?; \
+	  --samples 0 -j $(JOBS) --out build/records/crossings || status=$$?; \
 	$(PYTHON) records/crossings.py --benches $(SHORTEST) --values build/records/crossings/spec/values.csv \
 	  --commit "$$commit" --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --seconds $$(( $$(date +%s) - start )) \
 	  --jobs $(JOBS) --status $$status --out doc/records/crossings.md

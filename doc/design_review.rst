@@ -174,7 +174,10 @@ The cases found in the plan before circuit work are listed below.
      - Step window 0.54 to 0.7 mV.
      - Project rows ``dac_step_min``, ``dac_step_max``, ``dac_range_pos``, ``dac_range_neg``
      - Steps 597 to 625 uV and range +8.96 / -9.57 mV or more at every corner (A). The smallest step over 20
-       mismatch samples at tt, a row added after run A, stands open in ``signoff/pending``.
+       mismatch samples at tt, a row added after run A, missed at the major carry with the units as stacks
+       of two; with stacks of three and 19 reference units it is met with the drawn core extracted (the
+       README's run C; note "DAC step under mismatch: the major carry",
+       ``doc/notes/dac-step-mismatch-carry.md``).
    * - R1
      - No row reads the DAC's step or range. With the unit current at half its value the trimmed offset
        passes more easily, every row passes, and a part with 6 mV of offset can no longer be trimmed.

@@ -63,10 +63,10 @@ schematic (`signoff/csa_schematic.toml`). The runs behind the figures below are 
 
 | run | command | netlist |
 |---|---|---|
-| C | `signoff run signoff/csa.toml`, 2026-12-25, commit 999be59 | extracted core, schematic bias and network |
-| D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 999be59 | extracted core |
-| E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 999be59 | schematic |
-| X | `make extraction`, 2026-12-25 (`doc/records/extraction.md`) | schematic beside extracted core |
+| C | `signoff run signoff/csa.toml`, 2026-12-25, commit 5f9ef8f | extracted core, schematic bias and network |
+| D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 5f9ef8f | extracted core |
+| E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 5f9ef8f | schematic |
+| X | `make extraction`, 2026-12-25, commit 5f9ef8f (`doc/records/extraction.md`) | schematic beside extracted core |
 
 The five locked corners are tt; ss at 1.62 V and -40 C with high resistors and capacitors (`ss_cold`); ff at
 1.98 V and 105 C with low ones (`ff_hot`); ff at 1.62 V and 105 C with low ones (`ff_hot_lv`); and the kit's fs
@@ -76,23 +76,23 @@ is the worst figure of the same row with the core as a schematic (run X).
 
 | row | limit | worst, extracted core | where | worst, schematic | run |
 |---|---|---|---|---|---|
-| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | 0.86 mV | C |
-| `function`: the same at every corner | at most 15 mV | 5.28 mV | fs_hot_lv | 5.18 mV | C |
-| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.47 % | fs_hot_lv | 0.49 % | C |
-| `offset_trimmed` | at most 400 uV | 265 uV | tt, sample 14 | 302 uV | C |
-| `offset_drift`, -40 and 105 C | at most 1500 uV | 343 uV | tt, -40 C, sample 4 | 333 uV | C |
-| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 34.9 dB | fs_hot_lv, code 0 | 35.7 dB | C |
+| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | 0.87 mV | C |
+| `function`: the same at every corner | at most 15 mV | 5.34 mV | fs_hot_lv | 5.23 mV | C |
+| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.46 % | fs_hot_lv | 0.48 % | C |
+| `offset_trimmed` | at most 400 uV | 278 uV | tt, sample 8 | 311 uV | C |
+| `offset_drift`, -40 and 105 C | at most 1500 uV | 245 uV | tt, -40 C, sample 14 | 401 uV | C |
+| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 34.3 dB | fs_hot_lv, code 0 | 35.8 dB | C |
 | `phase_margin` with 10 pF | at least 60 deg | 76.2 deg | fs_hot_lv | 76.3 deg | C, D |
 | `bandwidth`, closed loop | at least 400 kHz | 654 kHz | ss_cold | 688 kHz | C |
 | `supply_current` | at most 300 uA | 108 uA | tt | 108 uA | C |
 | `input_resistance` | at least 25 kOhm | 28.2 kOhm | fs_hot_lv | 28.2 kOhm | C |
-| `startup` from the zero-current state | at most 50 us | 2.44 us | ss_cold | 2.33 us | C |
+| `startup` from the zero-current state | at most 50 us | 2.45 us | ss_cold | 2.33 us | C |
 | `model_bandwidth` | at most 10 % | not measured | | | the model is not built |
-| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 571 / 642 uV | ss_cold / fs_hot_lv | 567 / 650 uV | C |
+| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 600 / 676 uV | ss_cold / fs_hot_lv | 597 / 684 uV | C |
 | `dac_monotonic` | 1 | 1 | every corner | 1 | C |
-| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8580 / 9151 uV | ss_cold | 8531 / 9098 uV | C |
-| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 516 uV, missed | sample 2 | 506 uV, missed | C |
-| `dac_step_max_mismatch`, `dac_monotonic_mismatch` | 700 uV, 1 | 672 uV, 1 | sample 1 | | C |
+| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 9029 / 9629 uV | ss_cold | 8976 / 9573 uV | C |
+| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 574 uV | sample 2 | 571 uV | C |
+| `dac_step_max_mismatch`, `dac_monotonic_mismatch` | 700 uV, 1 | 678 uV, 1 | sample 19 | 684 uV, 1 | C |
 | `headroom_budget`, the plan's (project row) | at least 50 mV | | | -28.0 mV, missed | fs_hot_lv, E |
 | drawn core: DRC, LVS | zero errors, match | met | | | D |
 
@@ -100,18 +100,19 @@ The reported and stretch rows of run C follow.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| `offset_pretrim_sigma` | reported | 1308 uV | tt, 20 samples |
+| `offset_pretrim_sigma` | reported | 1409 uV | tt, 20 samples |
 | `overshoot` | reported | 0 % | every corner |
-| `psrr_1mhz_40db` | at least 40 dB | 35.4 dB, missed | fs_hot_lv |
+| `psrr_1mhz_40db` | at least 40 dB | 35.2 dB, missed | fs_hot_lv |
 | `noise_10k` | at most 50 nV/rtHz | 56.3 nV/rtHz, missed | ff_hot_lv |
-| `gain_margin_budget` (plan) | at least 10 dB | 17.0 dB, met | fs_hot_lv |
+| `gain_margin_budget` (plan) | at least 10 dB | 16.7 dB, met | fs_hot_lv |
 
-Runs C and E end SIGNOFF OPEN and run D ends SIGNOFF PASS: every check passes except the open items of
-`signoff/pending`, which CI prints. Those are the Verilog-A model and its bandwidth row, the plain-Miller
-fault that waits for it, the headroom budget at fs_hot_lv and ff_hot_lv (three recorded attempts in
-`doc/notes/opamp-load-headroom-fs.md`), the DAC's smallest step under mismatch, the two missed stretch rows,
-two plan budgets, two expected misses of the sizing sheet, the review findings S3 to S5, and one fault of the
-sign-off command's labels.
+In CI (`.ci/run`) the configurations `csa` and `csa_schematic` end SIGNOFF OPEN and `csa_core` ends SIGNOFF
+PASS: every check passes except the open items of `signoff/pending`, which CI prints. Those are the Verilog-A
+model and its bandwidth row, the plain-Miller fault that waits for it, the headroom budget at fs_hot_lv and
+ff_hot_lv (three recorded attempts in `doc/notes/opamp-load-headroom-fs.md`), the two missed stretch rows, two
+plan budgets, two expected misses of the sizing sheet, the review findings S3 to S5, and one fault of the
+sign-off command's labels. Every binding row of the specification is met with the drawn core extracted at all
+five corners; the model's row is not built.
 
 Three records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
 corners (`make crossings`, on the schematic), the trim search over 200 mismatch samples (`make montecarlo`,
@@ -123,7 +124,7 @@ beside the extracted core (`make extraction`).
 
 The core (`csa_opamp` and `csa_trimdac`) is drawn by `layout/csa_core.tcl`, which sources one Magic script a
 block (`layout/csa_opamp.tcl`, `layout/csa_trimdac.tcl`). Every device comes from the kit's generators and
-every wire is painted at computed coordinates, with no router. The core is 186.7 x 246.8 um (46,064 um2),
+every wire is painted at computed coordinates, with no router. The core is 233.1 x 246.8 um (57,530 um2, inside the 250 x 250 um budget),
 the op-amp above the DAC across a 12 um routing channel. `make layout` writes `build/layout/csa_core.gds`
 (never committed), and `make doc/csa_core_layout.png` draws the picture below from it with `doc/layout_png.py`.
 
@@ -134,7 +135,7 @@ the op-amp above the DAC across a 12 um routing channel. `make layout` writes `b
 | input pair | eight 20/1 units of two fingers in two rows, ABBA over BAAB, in one n-well tied to `tail`, dummy fingers at the row ends |
 | fold sinks, cascodes, load | M3 ABBA in one diffusion; M4 units ABBA and M5 ABBA with end dummies; M6 units ABBAABBA with end dummies |
 | fold nodes | `folda` and `foldb` on adjacent met1 columns of equal span, crossing the channel side by side |
-| trim DAC | 32 units and 20 reference units in one 3 x 19 array, point-symmetric, in a ring of dummy units |
+| trim DAC | 32 units and 19 reference units in one 3 x 19 array, point-symmetric, in a ring of dummy units; each unit a stack of three 16 um fingers; the east dummy column is a one-finger edge dummy, the others full units |
 | guard rings | a tap ring round every device row of the op-amp, an n-tap ring round the DAC array and a p-tap ring round the DAC |
 | capacitors | Cc's bottom plate (met3) on `out`, its top plate on `foldb` |
 
@@ -179,7 +180,7 @@ files marked as such.
 | `spice/csa_bias.spice` | beta-multiplier constant-gm bias with start-up; legs `ib_amp` (5 uA) and `ib_dac` |
 | `spice/csa_core.spice` | the core: `csa_opamp` and `csa_trimdac` |
 | `spice/csa_opamp.spice` | folded-cascode op-amp with cascode compensation, fingered as drawn |
-| `spice/csa_trimdac.spice` | 5-bit current-steering trim DAC, 32 unit instances and 20 reference units |
+| `spice/csa_trimdac.spice` | 5-bit current-steering trim DAC, 32 unit instances and 19 reference units |
 | `spice/csa_network.spice` | 42 res_high_po units, generated by `spice/gen_network.py` |
 | `layout/` | Magic scripts of the core (`csa_core.tcl`) and its two blocks |
 | `benches/*.sp` | ngspice benches, one for each row family; `benches/headroom.sp` is generated by `benches/gen_headroom.py` |
