@@ -115,8 +115,9 @@ sign-off command's labels. Every binding row of the specification is met with th
 five corners; the model's row is not built.
 
 Three records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
-corners (`make crossings`, on the schematic), the trim search over 200 mismatch samples (`make montecarlo`,
-on the extracted core: pre-trim sigma 1268 uV, trimmed offset at most 321 uV, drift at most 343 uV, no
+corners (`make crossings`, on the schematic: every row met at the six crossings but the headroom budget, 32.3 mV
+at ff, 105 C, 1.62 V with high passives), the trim search over 200 mismatch samples (`make montecarlo`,
+on the extracted core: pre-trim sigma 1244 uV, trimmed offset at most 305 uV, drift at most 260 uV, no
 sample past either limit and none trimmed to an end code) with the histogram `doc/offset_histogram.png`, and each row's worst figure on the schematic
 beside the extracted core (`make extraction`).
 
