@@ -278,7 +278,9 @@ crossing that it ran, so none is rated high.
      - The start-up bench sets only pg and ng by ``.ic`` with ``uic``, so the DAC's gate line starts at 0 V
        with every unit on, and it runs at code 16 alone, where the DAC's halves cancel. With every PMOS gate
        line at vdd, code 0 at ss_cold settles in 22.8 us against 2.2 us at code 16, because the gate line's
-       9.5 pF slews on a 0.8 uA sink. The ``uic`` start also kicks pg 1 V above vdd at t = 0.
+       9.5 pF slews on a 0.8 uA sink. The ``uic`` start also kicks pg 1 V above vdd at t = 0. Since the
+       DAC's units became stacks of three 16 um fingers the gate line carries about 14 pF of source gates,
+       so that start-up at code 0 is expected to be longer in proportion; it has not been run.
      - low
      - Every gate line at vdd in the zero-current state with no kick, start-up at codes 0, 16 and 31, and a
        dead start read as a failing figure rather than a void run. Not built yet.
