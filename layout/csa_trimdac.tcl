@@ -139,6 +139,20 @@ proc csa_trimdac::pin {name x y} {
     set ::pin_at(csa_trimdac,$name) [list [expr {$x + $ox}] [expr {$y + $oy}]]
 }
 
+# draw a subcell in its own coordinates: body runs in the caller's scope
+# with the block offset set aside
+proc csa_trimdac::subcell {name body} {
+    variable ox
+    variable oy
+    lassign [list $ox $oy] sox soy
+    set ox 0
+    set oy 0
+    load $name
+    uplevel 1 $body
+    set ox $sox
+    set oy $soy
+}
+
 # ---------------------------------------------------------------------------
 # unit cell: source stack, switch pair, mid node, drops to the lanes
 # ---------------------------------------------------------------------------
@@ -150,50 +164,43 @@ proc csa_trimdac::unit {} {
     variable xp
     variable yo
     variable lane
-    variable ox
-    variable oy
-    set sox $ox
-    set soy $oy
-    set ox 0
-    set oy 0
-    load csa_trimdac_unit
-    # the source: three series fingers, vdd | t1 | t2 | mid
-    dev src sky130_fd_pr__pfet_01v8 $xs $yo w 1 l 16 nf 3 guard 0 botc 0
-    dev sw sky130_fd_pr__pfet_01v8 $xp $yo w 1 l 0.5 nf 2 guard 0 botc 0
-    rect nwell 0 0 $wu $hu
+    subcell csa_trimdac_unit {
+        # the source: three series fingers, vdd | t1 | t2 | mid
+        dev src sky130_fd_pr__pfet_01v8 $xs $yo w 1 l 16 nf 3 guard 0 botc 0
+        dev sw sky130_fd_pr__pfet_01v8 $xp $yo w 1 l 0.5 nf 2 guard 0 botc 0
+        rect nwell 0 0 $wu $hu
 
-    # gate bridges over the two inner diffusions
-    foreach dx {-8.145 8.145} {
-        rect m1 [expr {$xs + $dx - 0.2}] [expr {$yo + 0.525}] [expr {$xs + $dx + 0.2}] [expr {$yo + 0.755}]
+        # gate bridges over the two inner diffusions
+        foreach dx {-8.145 8.145} {
+            rect m1 [expr {$xs + $dx - 0.2}] [expr {$yo + 0.525}] [expr {$xs + $dx + 0.2}] [expr {$yo + 0.755}]
+        }
+
+        # mid: li loop under the a contact
+        set l0 [expr {$yo - 1.06}]
+        set l1 [expr {$yo - 0.89}]
+        rect li [expr {$xm - 0.085}] $l0 [expr {$xm + 0.085}] [expr {$yo - 0.6}]
+        rect li [expr {$xp - 0.085}] $l0 [expr {$xp + 0.085}] [expr {$yo - 0.6}]
+        rect li [expr {$xm - 0.085}] $l0 [expr {$xp + 0.085}] $l1
+
+        # well tap under the lanes, tied by li to the source
+        # The ring alone leaves the middle rows beyond the 15 um latch-up reach (LU.3).
+        set xt [expr {$xm - 3.105}]
+        rect nsd 1.0 [expr {$yo - 1.75}] [expr {$xt + 0.2}] [expr {$yo - 1.25}]
+        rect nsc 1.2 [expr {$yo - 1.585}] $xt [expr {$yo - 1.415}]
+        rect li 0.24 [expr {$yo - 1.6}] $xt [expr {$yo - 1.4}]
+        rect li 0.24 [expr {$yo - 1.6}] 0.41 [expr {$yo - 0.6}]
+
+        # drops: a, sela, selb, b
+        foreach {x1 x2 k} [list \
+                [expr {$xp - 0.905}] [expr {$xp - 0.675}] 0 \
+                [expr {$xp - 0.48}] [expr {$xp - 0.31}] 1 \
+                [expr {$xp + 0.31}] [expr {$xp + 0.48}] 2 \
+                [expr {$xp + 0.675}] [expr {$xp + 0.905}] 3] {
+            set yl [expr {$yo + [lindex $lane $k] - 0.13}]
+            set top [expr {$k == 1 || $k == 2 ? $yo + 0.6 : $yo}]
+            rect m1 $x1 $yl $x2 $top
+        }
     }
-
-    # mid: li loop under the a contact
-    set l0 [expr {$yo - 1.06}]
-    set l1 [expr {$yo - 0.89}]
-    rect li [expr {$xm - 0.085}] $l0 [expr {$xm + 0.085}] [expr {$yo - 0.6}]
-    rect li [expr {$xp - 0.085}] $l0 [expr {$xp + 0.085}] [expr {$yo - 0.6}]
-    rect li [expr {$xm - 0.085}] $l0 [expr {$xp + 0.085}] $l1
-
-    # well tap under the lanes, tied by li to the source
-    # The ring alone leaves the middle rows beyond the 15 um latch-up reach (LU.3).
-    set xt [expr {$xm - 3.105}]
-    rect nsd 1.0 [expr {$yo - 1.75}] [expr {$xt + 0.2}] [expr {$yo - 1.25}]
-    rect nsc 1.2 [expr {$yo - 1.585}] $xt [expr {$yo - 1.415}]
-    rect li 0.24 [expr {$yo - 1.6}] $xt [expr {$yo - 1.4}]
-    rect li 0.24 [expr {$yo - 1.6}] 0.41 [expr {$yo - 0.6}]
-
-    # drops: a, sela, selb, b
-    foreach {x1 x2 k} [list \
-            [expr {$xp - 0.905}] [expr {$xp - 0.675}] 0 \
-            [expr {$xp - 0.48}] [expr {$xp - 0.31}] 1 \
-            [expr {$xp + 0.31}] [expr {$xp + 0.48}] 2 \
-            [expr {$xp + 0.675}] [expr {$xp + 0.905}] 3] {
-        set yl [expr {$yo + [lindex $lane $k] - 0.13}]
-        set top [expr {$k == 1 || $k == 2 ? $yo + 0.6 : $yo}]
-        rect m1 $x1 $yl $x2 $top
-    }
-    set ox $sox
-    set oy $soy
 }
 
 # ---------------------------------------------------------------------------
@@ -205,24 +212,17 @@ proc csa_trimdac::edge {} {
     variable hu
     variable yo
     variable lane
-    variable ox
-    variable oy
-    set sox $ox
-    set soy $oy
-    set ox 0
-    set oy 0
-    load csa_trimdac_edge
-    dev stub sky130_fd_pr__pfet_01v8 8.47 $yo w 1 l 16 nf 1 guard 0 botc 0
-    rect nwell 0 0 $we $hu
-    # gate on the vdd diffusion
-    rect m1 0.165 [expr {$yo - 0.34}] 0.6 [expr {$yo + 0.755}]
-    # far diffusion to the vdd diffusion along the first lane
-    set yl [expr {$yo + [lindex $lane 0]}]
-    rect m1 0.21 [expr {$yl - 0.13}] 16.73 [expr {$yl + 0.13}]
-    rect m1 0.21 $yl 0.44 [expr {$yo - 0.6}]
-    rect m1 16.5 $yl 16.73 [expr {$yo - 0.6}]
-    set ox $sox
-    set oy $soy
+    subcell csa_trimdac_edge {
+        dev stub sky130_fd_pr__pfet_01v8 8.47 $yo w 1 l 16 nf 1 guard 0 botc 0
+        rect nwell 0 0 $we $hu
+        # gate on the vdd diffusion
+        rect m1 0.165 [expr {$yo - 0.34}] 0.6 [expr {$yo + 0.755}]
+        # far diffusion to the vdd diffusion along the first lane
+        set yl [expr {$yo + [lindex $lane 0]}]
+        rect m1 0.21 [expr {$yl - 0.13}] 16.73 [expr {$yl + 0.13}]
+        rect m1 0.21 $yl 0.44 [expr {$yo - 0.6}]
+        rect m1 16.5 $yl 16.73 [expr {$yo - 0.6}]
+    }
 }
 
 # ---------------------------------------------------------------------------
