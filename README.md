@@ -125,7 +125,7 @@ beside the extracted core (`make extraction`).
 
 The core (`csa_opamp` and `csa_trimdac`) is drawn by `layout/csa_core.tcl`, which sources one Magic script a
 block (`layout/csa_opamp.tcl`, `layout/csa_trimdac.tcl`). Every device comes from the kit's generators and
-every wire is painted at computed coordinates, with no router. The core is 233.1 x 246.8 um (57,530 um2, inside the 250 x 250 um budget),
+every wire is painted at computed coordinates, with no router. The core is 233.1 x 246.8 um (57,530 um2 as run D measures it, inside the 250 x 250 um budget),
 the op-amp above the DAC across a 12 um routing channel. `make layout` writes `build/layout/csa_core.gds`
 (never committed), and `make doc/csa_core_layout.png` draws the picture below from it with `doc/layout_png.py`.
 
