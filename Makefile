@@ -8,9 +8,9 @@ SEED   ?= 1
 TEMP   ?= 27
 CORNER ?= tt
 
-.PHONY: all netlists layout test step trim sizing signoff check clean crossings montecarlo extraction
+.PHONY: all netlists layout model test step trim sizing signoff check clean crossings montecarlo extraction
 
-all: netlists layout
+all: netlists layout model
 
 # generated netlists, each beside its generator
 netlists: spice/csa_network.spice benches/headroom.sp
@@ -38,6 +38,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 doc/csa_core_layout.png: build/layout/csa_core.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
 
+# Verilog-A model of the whole amplifier, compiled by OpenVAF for ngspice's OSDI
+model: build/model/csa.osdi
+
+build/model/csa.osdi: model/csa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || (echo "model: OpenVAF wrote no $@" >&2; false)
+
 # tests of the project's own measurements
 test: netlists
 	$(PYTHON) -m pytest -q
@@ -54,7 +62,7 @@ trim: netlists
 sizing: netlists
 	$(PYTHON) sizing/sheet.py --corner $(CORNER)
 
-signoff: netlists layout
+signoff: netlists layout model
 	for config in signoff/csa.toml signoff/csa_core.toml signoff/csa_schematic.toml; do signoff run $$config || exit 1; done
 
 check: test signoff
