@@ -7,9 +7,10 @@
 // simulations of the transistors; the defaults are round figures near tt.
 //
 //   network   sp -rin- inp -rf- ref,  sn -rin- inn -rf- out,  rf = ratio rin
-//   input     vd  = V(inp) - V(inn) + vos
+//   input     vd  = V(inp) - V(inn) + vos ratio / (1 + ratio)
 //   offset    vos = vos16 + dac_step (code - 16),  code = trim4..trim0,
-//                   each pin a 1 above vdd/2
+//                   each pin a 1 above vdd/2; vos is referred to the shunt
+//                   input as the offset rows are, out - ref = ratio vos
 //   op-amp    A(s) = a0 / ((1 + s a0/wgbw) (1 + 2 zeta s/w0 + s^2/w0^2))
 //   supply    vps = psr0 (V(vdd) - vdd0) (1 + s/wz) / (1 + s/wp), added at
 //             the op-amp's output, so the loop divides it by 1 + A rin/(rin + rf)
@@ -35,7 +36,7 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss);
     parameter real gbw      = 20e6     from (0:inf);   // a0 times the dominant pole, Hz
     parameter real f0       = 5e6      from (0:inf);   // natural frequency of the pair, Hz
     parameter real zeta     = 0.6      from (0:inf);   // damping of the pair
-    // offset and trim DAC, input-referred
+    // offset and trim DAC, referred to the shunt input (sp - sn)
     parameter real vos16    = 0        from (-1:1);    // offset at code 16, V
     parameter real dac_step = 0.62e-3  from [0:inf);   // per code, V
     // supply path to the op-amp's output, open loop
@@ -69,7 +70,7 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss);
         if (V(trim4, vss) > V(vdd, vss) / 2) code = code + 16;
         vos = vos16 + dac_step * (code - 16);
 
-        vd = V(inp, inn) + vos;
+        vd = V(inp, inn) + vos * ratio / (1 + ratio);
 
         // supply path to the output: psr0 (1 + s/wz) / (1 + s/wp)
         wz = `M_TWO_PI * psr_fz;
