@@ -8,7 +8,7 @@ SEED   ?= 1
 TEMP   ?= 27
 CORNER ?= tt
 
-.PHONY: all netlists layout model test step trim sizing signoff check clean crossings montecarlo extraction
+.PHONY: all netlists layout model test step trim sizing signoff check clean crossings montecarlo extraction model-records
 
 all: netlists layout model
 
@@ -118,3 +118,12 @@ extraction: netlists layout $(CI_RUN)/spec/values.csv
 	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) --schematic" \
 	  --extracted-command "signoff run signoff/csa.toml --only spec" \
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --out doc/records/extraction.md
+
+# records by the Verilog-A model at the five corners, its parameters fitted by the bench `model`: linearity
+# over -25..+25 mV, the output spectrum with a 1 MHz supply ripple, and the trim calibration over 1000 offsets
+# drawn from doc/records/montecarlo.csv
+model-records: netlists layout model
+	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
+	signoff sim signoff/csa.toml model -j $(JOBS) --out build/records/model || status=$$?; \
+	$(PYTHON) model/records.py --run build/records/model/spec --samples 1000 --out doc/records/model.md \
+	  --describe "signoff sim signoff/csa.toml model -j $(JOBS) on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'), extracted core in the schematic bias and network, exit status $$status"
