@@ -237,7 +237,10 @@ def write(path, rows, header):
     lines += ["## 1. Linearity, -25 to +25 mV at code 16", "",
               "Shunt voltage in 1 mV steps through the 50 Ohm drive, an operating point each. Gain is the least-squares "
               "line; its error is against 20 V/V; the deviation is the largest distance from that line, referred to "
-              "the input.", "",
+              "the input. Inside its output limits the model holds no nonlinear term (only the soft clamp near the rails), "
+              "so the deviation is numerical and the gain error is that of the finite loop gain and the 50 Ohm source "
+              "against the network's input resistor: this record does not show the transistors' nonlinearity, which "
+              "the gain bench (gain_error) measures.", "",
               "| corner | gain (V/V) | gain error (%) | largest deviation (uV) | out at -25 / +25 mV (V) |",
               "|---|---|---|---|---|"]
     for row in rows:
@@ -247,7 +250,8 @@ def write(path, rows, header):
               f"{SHUNT_V * 1e3:g} mV peak {SHUNT_HZ / 1e3:g} kHz shunt sine", "",
               "Transient of 1.5 ms, the last 1 ms read on a 10 ns grid; each tone's amplitude by correlation over whole "
               "periods. The ripple's rejection is 20 log10(20 x ripple / ripple at out), referred to the input as "
-              "benches/psrr.sp refers it.", "",
+              "benches/psrr.sp refers it. The model is linear, so its harmonics are numerical residue, not distortion; "
+              "its ripple at 1 MHz repeats the transistors' PSRR at 1 MHz, to which the supply path is fitted.", "",
               "| corner | fundamental at out (mV) | ripple at out (uV) | ripple rejection (dB) | 2nd and 3rd harmonics, largest (dBc) |",
               "|---|---|---|---|---|"]
     for row in rows:
@@ -258,8 +262,11 @@ def write(path, rows, header):
               "Offsets drawn from a normal distribution with the mean and sigma of the pre-trim offsets of "
               "doc/records/montecarlo.csv (200 samples, extracted core, tt), trimmed by the trim search of "
               "trim/search.py on the model's DC equation (model/records.py, trim_model) with each corner's DAC step "
-              "and loop gain. The model has no temperature in it, so each corner's trim is held at that corner only: "
-              "no drift is modelled.", "",
+              "and loop gain; the drawn offset stands for the whole offset at code 16, in place of the corner's fitted "
+              "vos16. The model has no temperature in it, so each corner's trim is held at that corner only: no drift "
+              "is modelled, and its DAC steps are all equal (no step mismatch), so the residual is the code's "
+              "quantisation, at most half a step. Yield is the share of samples whose trimmed offset lies within "
+              "each limit.", "",
               "| corner | samples | trimmed, largest (uV) | within 400 uV | within 1.5 mV | at an end code |",
               "|---|---|---|---|---|---|"]
     for row in rows:
