@@ -255,7 +255,8 @@ def run():
     parameters = {
         "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
         "vos16": vos16, "dac_step": step, "psr0": psr0, "psr_fz": min(psr_fz, 1e15), "psr_fp": min(psr_fp, 1e15),
-        "vdd0": vdd, "vmid": vdd / 2, "idd0": value["idd_ua"] * 1e-6,
+        # vmid at the transistors' own out at code 16: their finite loop gain is already inside vos16
+        "vdd0": vdd, "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
     }
     said = simulate(work, "model", model_deck(vdd, temp, parameters))
     model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]

@@ -40,19 +40,22 @@ construction; the row `model_psrr_1mhz` shows that the model carries it, and the
 
 ## Figures
 
-Run `signoff sim signoff/csa.toml model --out build/sim/model -j 2`, 2026-12-25, on the branch's commit
-that added the fault (extracted core inside the schematic bias and network; model figures from the model):
+Run `signoff sim signoff/csa.toml model --out build/sim/model -j 2`, 2026-12-25, on the commit that sets
+`vmid` to the transistors' out at code 16 (extracted core inside the schematic bias and network; the
+transistors' figures from that netlist, the model's from the model):
 
-| corner | transistors' bandwidth, kHz | model's, kHz | error, % | a0 | gbw, MHz | f0, MHz | zeta | PSRR 1 MHz, dB (model) | DAC step, uV | idle, uA |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 863.5 | 859.7 | 0.44 | 47801 | 14.38 | 5.35 | 0.717 | 45.78 | 617.0 | 108.3 |
-| ss_cold | 654.2 | 651.7 | 0.38 | 68170 | 11.36 | 4.95 | 0.714 | 45.51 | 601.9 | 78.9 |
-| ff_hot | 1225.7 | 1220.2 | 0.45 | 16869 | 19.01 | 5.78 | 0.725 | 45.70 | 636.8 | 153.2 |
-| ff_hot_lv | 1182.4 | 1176.1 | 0.53 | 17545 | 18.45 | 5.69 | 0.720 | 41.21 | 645.1 | 147.9 |
-| fs_hot_lv | 1239.9 | 1233.1 | 0.55 | 8279 | 18.94 | 5.59 | 0.729 | 35.16 | 673.5 | 156.3 |
+| corner | transistors' bandwidth, kHz | model's, kHz | error, % | a0 | gbw, MHz | f0, MHz | zeta | PSRR 1 MHz, dB (model) | offset code 16, uV (transistors / model) | DAC step, uV | idle, uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 863.5 | 859.7 | 0.44 | 47801 | 14.38 | 5.35 | 0.717 | 45.78 | -10.03 / -10.02 | 617.0 | 108.3 |
+| ss_cold | 654.2 | 651.7 | 0.38 | 68170 | 11.36 | 4.95 | 0.714 | 45.51 | -3.31 / -3.30 | 601.9 | 78.9 |
+| ff_hot | 1225.7 | 1220.2 | 0.45 | 16869 | 19.01 | 5.78 | 0.725 | 45.70 | -60.32 / -60.22 | 636.8 | 153.2 |
+| ff_hot_lv | 1182.4 | 1176.1 | 0.53 | 17545 | 18.45 | 5.69 | 0.720 | 41.21 | -79.06 / -78.93 | 645.1 | 147.9 |
+| fs_hot_lv | 1239.9 | 1233.1 | 0.55 | 8279 | 18.94 | 5.59 | 0.729 | 35.16 | -200.77 / -200.43 | 673.5 | 156.3 |
 
-These figures were taken before the offset was referred to the shunt input (a change that moves neither
-the bandwidth nor the PSRR); the offsets of that run are left out.
+The whole configuration, `signoff run signoff/csa.toml -j 2` on commit 68e80ea (with `vmid` at vdd/2,
+which moves only the model's DC output), ended SIGNOFF PASS with the same bandwidth and PSRR figures, and its
+faults check caught both plain-Miller faults with the extracted core: psrr_1mhz 24.8 to 26.6 dB, worst at
+ss_cold code 0, and model_psrr_1mhz 25.1 to 26.3 dB, worst at ss_cold (limit 30 dB).
 
 ## Tests
 
