@@ -4,7 +4,7 @@
 // Ports as the transistor top cell spice/csa.spice: sp sn ref out trim0..trim4
 // vdd vss. Continuous time only (OpenVAF): no cross, timer, transition, idtmod
 // or absdelay. model/bench.py fits the parameters at a corner from block
-// simulations of the transistors; the defaults are round figures near tt.
+// simulations of the transistors; the defaults are round figures of its tt fit.
 //
 //   network   sp -rin- inp -rf- ref,  sn -rin- inn -rf- out,  rf = ratio rin
 //   input     vd  = V(inp) - V(inn) + vos ratio / (1 + ratio)
@@ -29,20 +29,20 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss);
     electrical inp, inn, ps, p1, p2, p3;
 
     // gain network
-    parameter real rin      = 30e3     from (0:inf);   // input resistor, Ohm
+    parameter real rin      = 31.6e3   from (0:inf);   // input resistor, Ohm
     parameter real ratio    = 20       from (0:inf);   // rf / rin
     // op-amp: open-loop gain, gain-bandwidth, non-dominant complex pair
-    parameter real a0       = 3e4      from (1:inf);   // open-loop gain, V/V
-    parameter real gbw      = 20e6     from (0:inf);   // a0 times the dominant pole, Hz
-    parameter real f0       = 5e6      from (0:inf);   // natural frequency of the pair, Hz
-    parameter real zeta     = 0.6      from (0:inf);   // damping of the pair
+    parameter real a0       = 4.8e4    from (1:inf);   // open-loop gain, V/V
+    parameter real gbw      = 14e6     from (0:inf);   // a0 times the dominant pole, Hz
+    parameter real f0       = 5.3e6    from (0:inf);   // natural frequency of the pair, Hz
+    parameter real zeta     = 0.72     from (0:inf);   // damping of the pair
     // offset and trim DAC, referred to the shunt input (sp - sn)
-    parameter real vos16    = 0        from (-1:1);    // offset at code 16, V
+    parameter real vos16    = -10e-6   from (-1:1);    // offset at code 16, V
     parameter real dac_step = 0.62e-3  from [0:inf);   // per code, V
     // supply path to the op-amp's output, open loop
-    parameter real psr0     = 0.3      from [0:inf);   // low-frequency supply gain, V/V
-    parameter real psr_fz   = 1e6      from (0:inf);   // zero of the supply path, Hz
-    parameter real psr_fp   = 1e15     from (0:inf);   // pole of the supply path, Hz
+    parameter real psr0     = 0.65     from [0:inf);   // low-frequency supply gain, V/V
+    parameter real psr_fz   = 1e15     from (0:inf);   // zero of the supply path, Hz
+    parameter real psr_fp   = 0.17e6   from (0:inf);   // pole of the supply path, Hz
     parameter real vdd0     = 1.8      from (0:inf);   // supply at which vps is zero, V
     // output stage and supply
     parameter real vmid     = 0.9;                     // output at vd = 0 before the loop, V

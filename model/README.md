@@ -15,6 +15,10 @@ with `pre_osdi`.
 | output | `vmid + A(s) vd + supply`, held between `vss + vsat_lo` and `vdd - vsat_hi` by a soft clamp of width `vknee`, through `rout` | `vmid`, `vsat_lo`, `vsat_hi`, `vknee`, `rout` |
 | supply current | `idd0` from vdd to vss | `idd0` |
 
+The output limits (`vsat_lo` 0.1 V, `vsat_hi` 0.15 V, `vknee` 20 mV) and `rout` (10 Ohm) are set, not
+fitted: no bench measures the transistors' swing limits for the model, and the limits lie outside the 0.4 to
+1.4 V range that the model's rows and records use.
+
 The loop's 10 pF load and the op-amp's input capacitance are not separate elements: the fit measures the
 loop with them in place, so they are inside `a0`, `gbw`, `f0` and `zeta`.
 
