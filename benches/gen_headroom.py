@@ -37,6 +37,12 @@ HEAD = """\
 * -25 mV) and near 1.4 V (shunt +25 mV). vds_margin_mv is the smallest.
 * The device names are the schematic's, so this bench runs on the schematic
 * alone (signoff/csa_schematic.toml): extraction renumbers them.
+*
+* Dead-bias guard, as in the other operating-point benches: idd_op_ua is the
+* lower supply current of the two points. Below 20 uA (a quarter of the
+* lowest corner's idle supply; a dead bias draws under 0.3 uA) the margin is
+* set to -1000 mV, which fails its row, so a dead circuit cannot read as
+* having headroom.
 
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
@@ -56,6 +62,7 @@ def margins(end):
         device = f"@m.{instance}.msky130_fd_pr__{model}"
         lines.append(f"let {short}_{end:<4} = (abs({device}[vds]) - abs({device}[vdsat])) * 1000")
     lines.append(f"let out_{end} = v(out)")
+    lines.append(f"let idd_{end} = abs(i(vdd)) * 1e6")
     return lines
 
 
@@ -67,7 +74,9 @@ def deck():
     names = [f"hr_{short}_mv" for short, _, _ in DEVICES]
     lines.append(f"let vds_margin_mv = {names[0]}")
     lines += [f"let vds_margin_mv = min(vds_margin_mv, {name})" for name in names[1:]]
-    lines += ["let out_low = op1.out_low", "print vds_margin_mv out_low out_high",
+    lines += ["let idd_op_ua = min(op1.idd_low, op2.idd_high)",
+              "if idd_op_ua lt 20", "  let vds_margin_mv = -1000", "end",
+              "let out_low = op1.out_low", "print vds_margin_mv out_low out_high", "print idd_op_ua",
               "print " + " ".join(names), ".endc", ".end", ""]
     return "\n".join(lines)
 
