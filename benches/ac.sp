@@ -24,5 +24,9 @@ meas ac peak_db max gain_db
 let bw_khz = bw / 1k
 let peaking_db = peak_db - g0_db
 print bw_khz g0_db peaking_db
+* curve for the datasheet: frequency (Hz), gain from the shunt to out (dB)
+let curve_gain_db = db(v(out))
+set wr_singlescale
+wrdata curve_ac.txt curve_gain_db
 .endc
 .end

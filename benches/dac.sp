@@ -37,5 +37,12 @@ let dac_range_pos_uv = offset[31] - offset[16]
 let dac_range_neg_uv = offset[16] - offset[0]
 let dac_mid_uv = offset[16]
 print dac_step_min_uv dac_step_max_uv dac_monotonic dac_range_pos_uv dac_range_neg_uv dac_mid_uv
+* curve for the datasheet: code, input-referred offset (uV), in a plot whose scale is the code
+setplot new
+let curve_code = vector(32)
+let curve_offset_uv = offset
+setscale curve_code
+set wr_singlescale
+wrdata curve_dac.txt curve_offset_uv
 .endc
 .end

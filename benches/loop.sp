@@ -43,5 +43,10 @@ let pm_deg = 180 + phase_fc
 let gm_db = -t180
 let fc_khz = fc / 1k
 print pm_deg gm_db fc_khz a0_db
+* curve for the datasheet: frequency (Hz), loop gain (dB), loop phase (deg)
+let curve_loop_db = db(t)
+let curve_loop_deg = 180 / pi * cph(t)
+set wr_singlescale
+wrdata curve_loop.txt curve_loop_db curve_loop_deg
 .endc
 .end

@@ -21,5 +21,9 @@ meas ac out_10khz find ripple at=10k
 let psrr_1mhz_db = 20 * log10(20 / out_1mhz)
 let psrr_10khz_db = 20 * log10(20 / out_10khz)
 print psrr_1mhz_db psrr_10khz_db
+* curve for the datasheet, at this run's code: frequency (Hz), input-referred PSRR (dB)
+let curve_psrr_db = 20 * log10(20 / mag(v(out)))
+set wr_singlescale
+wrdata curve_psrr.txt curve_psrr_db
 .endc
 .end

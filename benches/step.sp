@@ -28,5 +28,9 @@ let err_high = abs(out_high - (0.9 + 20 * 0.015)) * 1000
 let out_err_mv = max(err_low, err_high)
 let overshoot_pct = max(out_peak - out_high, 0) / (out_high - out_low) * 100
 print out_err_mv overshoot_pct err_low err_high
+* curve for the datasheet: time (s), v(out) (V)
+let curve_out = v(out)
+set wr_singlescale
+wrdata curve_step.txt curve_out
 .endc
 .end
