@@ -8,7 +8,7 @@ SEED   ?= 1
 TEMP   ?= 27
 CORNER ?= tt
 
-.PHONY: all netlists layout test step trim sizing signoff check clean crossings montecarlo extraction
+.PHONY: all netlists layout test step trim sizing signoff check clean crossings montecarlo extraction datasheet
 
 all: netlists layout
 
@@ -110,3 +110,16 @@ extraction: netlists layout $(CI_RUN)/spec/values.csv
 	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) --schematic" \
 	  --extracted-command "signoff run signoff/csa.toml --only spec" \
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --out doc/records/extraction.md
+
+# the datasheet's figures and typical curves: every bench with the extracted core at the five corners, the closed
+# loop on the schematic beside it, and doc/plots.py's PNGs from their curve files (matplotlib draws them alone)
+DATASHEET = build/datasheet
+
+datasheet: netlists layout
+	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
+	signoff sim signoff/csa.toml $(BENCHES) -j $(JOBS) --out $(DATASHEET)/extracted || status=$$?; \
+	signoff sim signoff/csa.toml ac --schematic -j $(JOBS) --out $(DATASHEET)/schematic || status=$$?; \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib && \
+	$(PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted --schematic $(DATASHEET)/schematic \
+	  --commit "$$commit" --out doc || exit 1; \
+	if [ $$status -ne 0 ]; then echo "datasheet: signoff sim exited with status $$status" >&2; exit 1; fi
