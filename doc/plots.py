@@ -224,6 +224,25 @@ def step_error_mv(curve):
     return max(abs(settled(curve, start, stop) - target) for start, stop, target in STEP_LEVELS) * 1000
 
 
+STEP_AT = 60e-6         # the shunt's edge in the step deck
+SETTLE_BAND = 1e-3      # an ADC's LSB over the 1 V span at 10 bits
+
+
+def settling_time(curve, start=STEP_AT, band=SETTLE_BAND):
+    """Time from start until v(out) last enters band of its level over 90..100 us."""
+    t, v = curve[:, 0], curve[:, 1]
+    final = settled(curve, *STEP_LEVELS[1][:2])
+    outside = np.nonzero((t >= start) & (np.abs(v - final) > band))[0]
+    if not len(outside):
+        raise PlotError(f"v(out) never leaves {band * 1e3:g} mV of its final {final:.4f} V after {start * 1e6:g} us")
+    i = outside[-1]
+    if i + 1 >= len(t):
+        raise PlotError(f"v(out) is still outside {band * 1e3:g} mV of {final:.4f} V at the curve's end")
+    edge = final + band * np.sign(v[i] - final)
+    share = (v[i] - edge) / (v[i] - v[i + 1])
+    return float(t[i] + share * (t[i + 1] - t[i]) - start)
+
+
 def dac_figures(curve):
     offset = curve[:, 1]
     steps = np.diff(offset)
@@ -271,6 +290,7 @@ def check_one(run, curve, read):
         error = step_error_mv(curve.data)
         agree("settled output error (mV)", curve, error, run.figure("function", curve.corner), 0.2)
         read[("function", curve.corner)] = error
+        read[("settling", curve.corner)] = settling_time(curve.data)
     elif curve.kind == "dac":
         figures = dac_figures(curve.data)
         if curve.condition:
@@ -422,7 +442,9 @@ def step_plot(extracted, commit):
             t, v = curve.data[:, 0], curve.data[:, 1]
             whole.append(Line(t * 1e6, v, corner, "-", color(index)))
             near = (t >= 59e-6) & (t <= 66e-6)
-            zoom.append(Line(t[near] * 1e6, v[near], None, "-", color(index)))
+            settle = settling_time(curve.data)
+            zoom.append(Line(t[near] * 1e6, v[near], f"{corner}: within 1 mV {settle * 1e9:.0f} ns after the edge",
+                             "-", color(index)))
     return Plot("step", "Power-up (0 to vdd in 10 us) and a -15 to +15 mV shunt step at 60 us",
                 [Axes("time (us)", "v(out) (V)", whole, log=False),
                  Axes("time (us)", "v(out) (V)", zoom, log=False,
@@ -526,7 +548,16 @@ def main(arguments=None):
             if wrong:
                 raise PlotError(f"{run.folder} is given as the {kind} run but holds curves of the {wrong.pop()}")
         for run in (extracted, schematic):
-            check(run)
+            read = check(run)
+            for key, value in read.items():
+                if key[0] == "dac":
+                    value = ", ".join(f"{name} {number:.1f} uV" for name, number in value.items())
+                elif key[0] in ("settling", "crossover"):
+                    value = f"{value * (1e9 if key[0] == 'settling' else 1e-3):.1f} " + \
+                        ("ns" if key[0] == "settling" else "kHz")
+                else:
+                    value = f"{value:.3f}"
+                print(f"plots: {relative(run.folder)}: {' '.join(part for part in key if part)}: {value}")
         if not model.of("model"):
             print(f"plots: no curve_model_ac.txt in {relative(model.folder)}: the closed-loop plot has no model curve")
             model = None

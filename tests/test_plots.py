@@ -199,3 +199,41 @@ def test_figure_missing_from_values_fails(tmp_path, capsys):
     code, out = main(capsys, run)
     assert code == 1
     assert "has no phase_margin at tt" in out.err
+
+
+# ------------------------------------------------------------------------------
+# settling after the step's edge
+# ------------------------------------------------------------------------------
+
+def step_curve(tau, ring=0.0):
+    """Power-up to 0.6 V, then at 60 us an exponential rise to 1.2 V of time constant tau, with an optional
+    ringing term of relative size ring at 10 MHz."""
+    t = np.concatenate((np.linspace(0, 60e-6, 61), np.linspace(60.001e-6, 100e-6, 40000)))
+    rise = np.where(t < 60e-6, 0.0, 1 - np.exp(-(t - 60e-6) / tau) *
+                    (1 + ring * np.sin(2 * np.pi * 10e6 * (t - 60e-6))))
+    return np.column_stack((t, 0.6 + 0.6 * rise))
+
+
+def test_settling_known_answers():
+    # 0.6 V exp(-ts / tau) = 1 mV, so ts = tau ln(600)
+    assert plots.settling_time(step_curve(100e-9)) == pytest.approx(100e-9 * np.log(600), rel=2e-3)
+    assert plots.settling_time(step_curve(200e-9)) == pytest.approx(200e-9 * np.log(600), rel=2e-3)
+    # the stand-in's ramp from 0.602 V at 60.01 us to 1.1995 V at 65 us reaches 1.1985 V at
+    # 60.01 + 4.99 x 0.5965 / 0.5975 = 64.99165 us
+    stand_in = plots.read_curve(EXTRACTED / "spec" / "step" / "tt" / "curve_step.txt", "step")
+    assert plots.settling_time(stand_in) == pytest.approx(4.99165e-6, abs=1e-10)
+
+
+def test_settling_takes_the_last_exit_of_a_ringing_step():
+    plain, ringing = plots.settling_time(step_curve(100e-9)), plots.settling_time(step_curve(100e-9, ring=3.0))
+    assert ringing > plain
+
+
+def test_settling_fails_without_a_step_or_before_the_end():
+    flat = step_curve(100e-9)
+    flat[:, 1] = 1.2
+    with pytest.raises(plots.PlotError, match="never leaves"):
+        plots.settling_time(flat)
+    slow = step_curve(100e-6)
+    with pytest.raises(plots.PlotError, match="still outside"):
+        plots.settling_time(slow)
