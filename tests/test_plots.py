@@ -66,9 +66,8 @@ def test_stand_in_lays_out_every_plot(capsys):
     assert "tests/cases/plots_schematic (schematic; tt)" in closed.footnote
     assert "no model curve is drawn" in closed.footnote
     labels = [line.label for line in closed.axes[0].lines]
-    assert labels == ["schematic, tt", "extraction, tt"]
-    assert [text for _, _, text in closed.axes[0].marks] == ["schematic: -3 dB at 562 kHz",
-                                                             "extraction: -3 dB at 316 kHz"]
+    assert labels == ["schematic, tt: -3 dB at 562 kHz", "extraction, tt: -3 dB at 316 kHz"]
+    assert [level for _, level, _ in closed.axes[0].marks] == pytest.approx([562341, 316228], abs=10)
     assert [line.label for line in drawn[1].axes[0].lines] == ["tt, code=0", "tt, code=31"]
     assert "Grey: 1 mismatch samples at tt." in drawn[4].footnote
     code, out = main(capsys)
