@@ -113,7 +113,8 @@ extraction: netlists layout $(CI_RUN)/spec/values.csv
 
 # the datasheet's figures and typical curves: every bench with the extracted core at the five corners, the closed
 # loop on the schematic beside it, and doc/plots.py's PNGs from their curve files (matplotlib draws them alone)
-DATASHEET = build/datasheet
+DATASHEET ?= build/datasheet
+PLOTS     ?= doc
 
 datasheet: netlists layout
 	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
@@ -121,5 +122,5 @@ datasheet: netlists layout
 	signoff sim signoff/csa.toml ac --schematic -j $(JOBS) --out $(DATASHEET)/schematic || status=$$?; \
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib && \
 	$(PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted --schematic $(DATASHEET)/schematic \
-	  --commit "$$commit" --out doc || exit 1; \
+	  --commit "$$commit" --out $(PLOTS) || exit 1; \
 	if [ $$status -ne 0 ]; then echo "datasheet: signoff sim exited with status $$status" >&2; exit 1; fi

@@ -55,6 +55,8 @@ below).
 
 ## 3. Results
 
+The datasheet, `doc/datasheet.rst`, gives every row's typical and worst figure with its run, the typical curves (`make datasheet`) and application notes.
+
 The rows are judged by `signoff run` on the three configurations of `signoff/`. The whole circuit
 (`signoff/csa.toml`) is simulated with the drawn core, extracted by Magic with its wiring capacitance, inside
 the schematic bias and network; the drawn core alone (`signoff/csa_core.toml`) is checked for DRC and LVS and
