@@ -2,16 +2,9 @@
 # plots.py
 # Typical curves of the datasheet from signoff run folders
 # ------------------------------------------------------------------------------
-# Reads spec/values.csv and the benches' curve files (spec/<bench>/<run>/curve_*.txt, written by the
-# decks' wrdata lines) of a run with the extracted core and of one on the schematic, and draws:
-#   closed_loop.png  gain from the shunt to out: model (when its curve exists), schematic, extraction
-#   psrr.png         input-referred PSRR against frequency at trim codes 0, 16, 31
-#   loop_gain.png    loop gain magnitude and phase
-#   step.png         power-up and the -15 to +15 mV step
-#   dac.png          trim DAC transfer, corners and mismatch samples
-# Each curve is checked against the figure its own run printed (bandwidth, phase margin, PSRR at 1 MHz,
-# settled levels, DAC range) before it is drawn, so a curve from another run, a swapped column or a
-# wrong scale stops the script. Reading and checking need numpy alone; matplotlib draws.
+# Each curve is held against the figure that its own run printed (bandwidth, phase margin, PSRR at 1 MHz,
+# settled error, DAC range and steps) before it is drawn, so a curve of another run, a swapped column or a
+# wrong scale stops the script. Reading and checking need numpy alone; matplotlib is imported to draw.
 
 import argparse
 import math
@@ -37,7 +30,7 @@ class PlotError(RuntimeError):
 # curve files
 # ------------------------------------------------------------------------------
 
-# columns of each curve file, and whether its first column must rise strictly
+# file name and columns of each curve
 CURVES = {
     "ac": ("curve_ac.txt", ("frequency (Hz)", "gain (dB)")),
     "model": ("curve_model_ac.txt", ("frequency (Hz)", "gain (dB)")),
@@ -50,7 +43,7 @@ CURVES = {
 
 def read_curve(path, kind):
     """The curve file's columns as an (n, k) array; any line that is not k finite numbers fails."""
-    name, columns = CURVES[kind]
+    columns = CURVES[kind][1]
     path = Path(path)
     try:
         text = path.read_text()
@@ -146,18 +139,18 @@ def read_run(folder, kinds):
             corners.append(corner)
     run = Run(folder, values)
     for kind in kinds:
-        bench = "model" if kind == "model" else kind
         name = CURVES[kind][0]
         found = []
+        # the model's bench is another's; its curve is looked for under every bench
         for deck in sorted((folder / "spec").glob(f"*/*/{name}") if kind == "model"
-                           else (folder / "spec" / bench).glob(f"*/{name}")):
+                           else (folder / "spec" / kind).glob(f"*/{name}")):
             match = FOLDER.match(deck.parent.name)
             corner, what, number = match["corner"], match["what"], match["number"]
             condition = "" if not what else (f"code={number}" if what == "code" else f"sample {number}")
             netlist = "model" if kind == "model" else netlist_of(deck.parent)
             found.append(Curve(kind, corner, condition, netlist, read_curve(deck, kind), deck.parent))
         if not found and kind != "model":
-            raise PlotError(f"{folder} holds no {name} (spec/{bench}/*/{name}); was the bench run with its wrdata "
+            raise PlotError(f"{folder} holds no {name} (spec/{kind}/*/{name}); was the bench run with its wrdata "
                             f"lines?")
         # corners in the order values.csv gives them, then samples and codes by number
         order = {corner: index for index, corner in enumerate(corners)}
@@ -420,7 +413,8 @@ def psrr_plot(extracted, commit):
     if not lines:
         raise PlotError(f"{extracted.folder} holds no psrr curve at a trim code (spec/psrr/CORNER_code_N)")
     return Plot("psrr", "Input-referred PSRR (20 x supply ripple / output ripple)",
-                [Axes("frequency (Hz)", "PSRR (dB)", lines, marks=[("h", 30, "limit at 1 MHz: 30 dB"), ("v", 1e6, "")])],
+                [Axes("frequency (Hz)", "PSRR (dB)", lines,
+                      marks=[("h", 30, "limit at 1 MHz: 30 dB"), ("v", 1e6, "")])],
                 footnote([(extracted, ["psrr"])], commit))
 
 
