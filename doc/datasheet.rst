@@ -137,11 +137,11 @@ and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks
      - Netlist
    * - S
      - ``signoff sim signoff/csa.toml gain network loop ac psrr noise supply step startup dac trim -j 2
-       --out build/datasheet/extracted``, 2026-12-25, commit 1d35090 (the first step of ``make datasheet``)
+       --out build/datasheet/extracted``, 2026-12-25, commit 1d35090 (what ``make datasheet JOBS=2`` runs first)
      - extraction, five corners, 20 samples at tt
    * - T
      - ``signoff sim signoff/csa.toml ac --schematic -j 2 --out build/datasheet/schematic``, 2026-12-25, the
-       circuit and benches of commit 1d35090 (the second step of ``make datasheet``)
+       circuit and benches of commit 1d35090 (what ``make datasheet JOBS=2`` runs second)
      - schematic, five corners
    * - O
      - ``signoff sim signoff/csa.toml dac --samples 0 --at vsh=-0.2,-0.05,-0.03,0.03,0.05,0.2 -j 2
@@ -157,10 +157,11 @@ and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks
      - ``signoff run signoff/csa_schematic.toml``, 2026-12-25, commit 5f9ef8f
      - schematic
    * - M
-     - ``make montecarlo``, 2026-12-25, commit 5f9ef8f (the record of the trim search over 200 samples)
+     - ``make montecarlo``, 2026-12-25, commit 5f9ef8f with uncommitted changes, as the record of the trim search
+       over 200 samples gives it
      - extraction, 200 samples at tt
 
-Runs X, D, E and M are the README's runs. Run S gave the same worst figure, at the same corner, as the README's
+Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. Run S gave the same worst figure, at the same corner, as the README's
 run C for every row that both hold. The Verilog-A model is not built yet, so no figure of this datasheet comes
 from the model.
 
