@@ -163,9 +163,9 @@ and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks
 
 Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. ``make datasheet JOBS=2
 DATASHEET=build/datasheet_check PLOTS=build/datasheet_check/png`` on commit e803d19 repeated runs S and T, and
-the ``values.csv`` of each equals that of the run it repeats, line for line. Run S gave the same worst figure, at the same corner, as the README's
-run C for every row that both hold. The Verilog-A model is not built yet, so no figure of this datasheet comes
-from the model.
+the ``values.csv`` of each equals that of the run it repeats, line for line. Run S gave the same worst figure,
+at the same corner, as the README's run C for every row that both hold. The Verilog-A model is not built yet, so
+no figure of this datasheet comes from the model.
 
 5.2 Specified rows
 ------------------
