@@ -372,10 +372,11 @@ The benches print more than their rows hold. These figures come from the same ru
 
 The curves are drawn by ``doc/plots.py`` from the curve files that the benches write into their run folders
 (``curve_ac.txt``, ``curve_psrr.txt``, ``curve_loop.txt``, ``curve_step.txt`` and ``curve_dac.txt``, one point a
-line). Before it draws a curve, the script reads from it the figure that its own run printed (bandwidth, phase
-margin, PSRR at 1 MHz, settled error, DAC range and steps) and stops if the two disagree. ``make datasheet``
-runs S and T and the script; each picture names its run folder, corners, netlist and commit in small print.
-The curves below come from runs S and T on commit 1d35090.
+line). The PSRR deck runs once per trim code, so each code's run folder (``CORNER_code_N``) holds its own
+``curve_psrr.txt``. Before it draws a curve, the script reads from it the figure that its own run printed
+(bandwidth, phase margin, PSRR at 1 MHz, settled error, DAC range and steps) and stops if the two disagree.
+``make datasheet`` runs S and T and the script; each picture names its run folder, corners, netlist and commit
+in small print. The curves below come from runs S and T on commit 1d35090.
 
 .. figure:: closed_loop.png
 
