@@ -8,7 +8,8 @@ SEED   ?= 1
 TEMP   ?= 27
 CORNER ?= tt
 
-.PHONY: all netlists layout model test step trim sizing signoff check clean crossings montecarlo extraction model-records
+.PHONY: all netlists layout model test step trim sizing signoff check clean crossings montecarlo extraction model-records \
+        datasheet
 
 all: netlists layout model
 
@@ -127,3 +128,18 @@ model-records: netlists layout model
 	signoff sim signoff/csa.toml model -j $(JOBS) --out build/records/model || status=$$?; \
 	$(PYTHON) model/records.py --run build/records/model/spec --samples 1000 --out doc/records/model.md \
 	  --describe "signoff sim signoff/csa.toml model -j $(JOBS) on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'), extracted core in the schematic bias and network, exit status $$status"
+
+# the datasheet's figures and typical curves: every bench and the model with the extracted core at the five corners,
+# the closed loop on the schematic beside it, and doc/plots.py's PNGs from their curve files (matplotlib draws them
+# alone)
+DATASHEET ?= build/datasheet
+PLOTS     ?= doc
+
+datasheet: netlists layout model
+	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
+	signoff sim signoff/csa.toml $(BENCHES) model -j $(JOBS) --out $(DATASHEET)/extracted || status=$$?; \
+	signoff sim signoff/csa.toml ac --schematic -j $(JOBS) --out $(DATASHEET)/schematic || status=$$?; \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib && \
+	$(PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted --schematic $(DATASHEET)/schematic \
+	  --commit "$$commit" --out $(PLOTS) || exit 1; \
+	if [ $$status -ne 0 ]; then echo "datasheet: signoff sim exited with status $$status" >&2; exit 1; fi
