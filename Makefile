@@ -48,7 +48,7 @@ build/model/csa.osdi: model/csa.va
 	@test -s $@ || (echo "model: OpenVAF wrote no $@" >&2; false)
 
 # tests of the project's own measurements
-test: netlists
+test: netlists model
 	$(PYTHON) -m pytest -q
 
 # main job: the whole circuit's step response at one corner
