@@ -3,6 +3,11 @@
 * The shunt is driven differentially, half on each terminal, and bw_khz is
 * the -3 dB point against the gain at 100 Hz.
 
+* Dead-bias guard: idd_op_ua is the supply current of the operating point
+* the analysis rests on. The idle supply is about 108 uA at tt; a bias left
+* in its zero-current state draws only the start-up chain (0.09..0.24 uA)
+* and leakage. Below the 20 uA floor (the trim search's too) the figure is
+* set to a value that fails its row, so a dead circuit cannot read as good.
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
 .include ../spice/csa_network.spice
@@ -13,6 +18,9 @@
 vdd    vdd   0 dc {vdd}
 xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa
 .control
+let idd_op_ua = 0
+op
+let idd_op_ua = abs(i(vdd)) * 1e6
 alter vsp ac = 0.5
 alter vsn ac = -0.5
 ac dec 40 100 100meg
@@ -23,6 +31,10 @@ meas ac bw when gain_db=g3 fall=1
 meas ac peak_db max gain_db
 let bw_khz = bw / 1k
 let peaking_db = peak_db - g0_db
-print bw_khz g0_db peaking_db
+* dead-bias guard
+if idd_op_ua lt 20
+  let bw_khz = 0
+end
+print bw_khz g0_db peaking_db idd_op_ua
 .endc
 .end

@@ -3,6 +3,11 @@
 * gain_error_pct is the worst of abs((Vout(v) - Vout(0)) / (20 v) - 1) over
 * v = +-12.5 and +-25 mV, swept on sp with sn at 0 V.
 
+* Dead-bias guard: idd_op_ua is the supply current of the operating point
+* the analysis rests on. The idle supply is about 108 uA at tt; a bias left
+* in its zero-current state draws only the start-up chain (0.09..0.24 uA)
+* and leakage. Below the 20 uA floor (the trim search's too) the figure is
+* set to a value that fails its row, so a dead circuit cannot read as good.
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
 .include ../spice/csa_network.spice
@@ -15,6 +20,7 @@ xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa
 
 .control
 dc vsp -0.025 0.025 0.0125
+let idd_op_ua = vecmin(abs(i(vdd))) * 1e6
 meas dc out_m25  find v(out) at=-0.025
 meas dc out_m125 find v(out) at=-0.0125
 meas dc out_0    find v(out) at=0
@@ -26,6 +32,10 @@ let err_p125 = abs((out_p125 - out_0) / (20 * 0.0125)  - 1) * 100
 let err_p25  = abs((out_p25  - out_0) / (20 * 0.025)   - 1) * 100
 let gain_error_pct = max(max(err_m25, err_m125), max(err_p125, err_p25))
 let gain_vv = (out_p25 - out_m25) / 0.05
-print gain_error_pct gain_vv
+* dead-bias guard
+if idd_op_ua lt 20
+  let gain_error_pct = 100
+end
+print gain_error_pct gain_vv idd_op_ua
 .endc
 .end

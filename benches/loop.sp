@@ -2,9 +2,19 @@
 * ---------------------------------------------------------------------------
 * The leaf cells are placed here, so the probe can break the loop between the
 * core's out and the network's out; the 10 pF sits on the network side.
-* Run 1 injects a voltage, run 2 a current, and the loop gain is
-* T = (Tv Ti - 1) / (Tv + Ti + 2).
+* Run 1 injects a voltage, run 2 a current, and the loop gain follows from
+* Middlebrook's double-injection formula, 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti),
+* that is T = (Tv Ti - 1) / (Tv + Ti + 2). The phase margin is read at the
+* first fall of |T| through 0 dB alone. The gain margin's search for -180
+* degrees (f180, listed in may_fail) may find nothing up to 1 GHz; then
+* gm_db is the loop's attenuation at 1 GHz, a lower bound, and the phase
+* margin does not depend on it.
 
+* Dead-bias guard: idd_op_ua is the supply current of the operating point
+* the analysis rests on. The idle supply is about 108 uA at tt; a bias left
+* in its zero-current state draws only the start-up chain (0.09..0.24 uA)
+* and leakage. Below the 20 uA floor (the trim search's too) the figure is
+* set to a value that fails its row, so a dead circuit cannot read as good.
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
 .include ../spice/csa_network.spice
@@ -23,11 +33,15 @@ vprobe out   outc dc 0 ac {vac}
 iprobe 0     out  dc 0 ac {iac}
 
 .control
+let idd_op_ua = 0
+op
+let idd_op_ua = abs(i(vdd)) * 1e6
 ac dec 40 100 1g
 alterparam vac=0
 alterparam iac=1
 reset
 ac dec 40 100 1g
+* voltage and current return ratios, then Middlebrook's double-injection formula
 let tv    = -ac1.v(outc) / ac1.v(out)
 let icore = -ac2.i(vprobe)
 let ti    = -icore / (icore + 1)
@@ -37,11 +51,21 @@ let tph   = 180 / pi * cph(t)
 meas ac fc    when tdb=0 fall=1
 meas ac phase_fc find tph at=fc
 meas ac a0_db find tdb at=100
-meas ac f180  when tph=-180 fall=1
-meas ac t180  find tdb at=f180
 let pm_deg = 180 + phase_fc
-let gm_db = -t180
+let f180 = -1
+meas ac f180  when tph=-180 fall=1
+if f180 gt 0
+  meas ac t180  find tdb at=f180
+  let gm_db = -t180
+else
+  let gm_db = -tdb[length(tdb) - 1]
+end
 let fc_khz = fc / 1k
-print pm_deg gm_db fc_khz a0_db
+* dead-bias guard
+if idd_op_ua lt 20
+  let pm_deg = 0
+  let gm_db = 0
+end
+print pm_deg gm_db fc_khz a0_db idd_op_ua
 .endc
 .end
