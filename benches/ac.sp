@@ -35,6 +35,7 @@ let peaking_db = peak_db - g0_db
 if idd_op_ua lt 20
   let bw_khz = 0
 end
-print bw_khz g0_db peaking_db idd_op_ua
+print bw_khz g0_db peaking_db
+print idd_op_ua
 .endc
 .end

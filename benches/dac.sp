@@ -53,6 +53,7 @@ if idd_op_ua lt 20
   let dac_range_pos_uv = 0
   let dac_range_neg_uv = 0
 end
-print dac_step_min_uv dac_step_max_uv dac_monotonic dac_range_pos_uv dac_range_neg_uv dac_mid_uv idd_op_ua
+print dac_step_min_uv dac_step_max_uv dac_monotonic dac_range_pos_uv dac_range_neg_uv dac_mid_uv
+print idd_op_ua
 .endc
 .end

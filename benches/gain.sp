@@ -36,6 +36,7 @@ let gain_vv = (out_p25 - out_m25) / 0.05
 if idd_op_ua lt 20
   let gain_error_pct = 100
 end
-print gain_error_pct gain_vv idd_op_ua
+print gain_error_pct gain_vv
+print idd_op_ua
 .endc
 .end

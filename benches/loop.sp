@@ -66,6 +66,7 @@ if idd_op_ua lt 20
   let pm_deg = 0
   let gm_db = 0
 end
-print pm_deg gm_db fc_khz a0_db idd_op_ua
+print pm_deg gm_db fc_khz a0_db
+print idd_op_ua
 .endc
 .end

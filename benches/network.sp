@@ -34,6 +34,7 @@ if idd_op_ua lt 20
   let rin_kohm = 0
   let ratio_err_pct = 100
 end
-print rin_kohm ratio_err_pct rinp rinn rfp rfn idd_op_ua
+print rin_kohm ratio_err_pct rinp rinn rfp rfn
+print idd_op_ua
 .endc
 .end

@@ -51,6 +51,7 @@ let idd_op_ua = vecmin(idd)
 if idd_op_ua lt 20
   let en_10k_nv = 1000
 end
-print en_10k_nv eo_10k_nv en_code0_nv en_code16_nv en_code31_nv idd_op_ua
+print en_10k_nv eo_10k_nv en_code0_nv en_code16_nv en_code31_nv
+print idd_op_ua
 .endc
 .end

@@ -33,6 +33,7 @@ if idd_op_ua lt 20
   let psrr_1mhz_db = 0
   let psrr_10khz_db = 0
 end
-print psrr_1mhz_db psrr_10khz_db idd_op_ua
+print psrr_1mhz_db psrr_10khz_db
+print idd_op_ua
 .endc
 .end
