@@ -82,6 +82,33 @@ def test_uneven_dac():
     assert found.residual == 1000.0 + levels[best]
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("rising", [True, False])
+def test_residual_within_half_the_local_step(sign, rising):
+    # steps from 400 to 800 uV, rising or falling with the code: the search leaves at most half the step
+    # of the two codes around zero, which is tighter than half the mean slope where the steps are small
+    steps = [400.0 + 400.0 * k / 30 for k in range(31)]
+    if not rising:
+        steps.reverse()
+    levels = [-9000.0]
+    for step in steps:
+        levels.append(levels[-1] + step)
+    tighter = 0
+    for offset in [-8800.0 + 137.0 * k for k in range(128)]:
+        values = [sign * (offset + level) for level in levels]
+        found = search(lambda code: values[code])
+        # the two codes around zero, from the values themselves
+        ordered = values if sign > 0 else values[::-1]
+        if not ordered[0] <= 0 < ordered[-1]:
+            continue
+        low = max(code for code in range(32) if ordered[code] <= 0)
+        local = ordered[low + 1] - ordered[low]
+        assert abs(found.residual) <= local / 2 + 1e-9, (offset, found.code)
+        assert found.residual == min(values, key=abs)
+        tighter += local / 2 < abs(found.slope) / 2
+    assert tighter > 20
+
+
 def test_codes_measured_once():
     calls = []
     found = search(lambda code: calls.append(code) or 1750.0 - 600.0 * (code - 16))
