@@ -4,8 +4,10 @@
 * are code-to-code differences; the range ends are codes 31 and 0 against
 * mid-code 16. A rising code must raise out, so dac_range_pos_uv and
 * dac_range_neg_uv are both positive for a DAC of the right polarity.
+*
 * Dead-bias guard: idd_op_ua is the supply current of the operating point
-* the analysis rests on. The idle supply is about 108 uA at tt; a bias left
+* the analysis rests on. The idle supply is about 108 uA at tt and 77 uA at
+* ss_cold, the lowest corner (extracted core, 2026-12-25); a bias left
 * in its zero-current state draws only the start-up chain (0.09..0.24 uA)
 * and leakage. Below the 20 uA floor (the trim search's too) the figure is
 * set to a value that fails its row, so a dead circuit cannot read as good.

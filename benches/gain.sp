@@ -2,12 +2,14 @@
 * ---------------------------------------------------------------------------
 * gain_error_pct is the worst of abs((Vout(v) - Vout(0)) / (20 v) - 1) over
 * v = +-12.5 and +-25 mV, swept on sp with sn at 0 V.
-
+*
 * Dead-bias guard: idd_op_ua is the supply current of the operating point
-* the analysis rests on. The idle supply is about 108 uA at tt; a bias left
+* the analysis rests on. The idle supply is about 108 uA at tt and 77 uA at
+* ss_cold, the lowest corner (extracted core, 2026-12-25); a bias left
 * in its zero-current state draws only the start-up chain (0.09..0.24 uA)
 * and leakage. Below the 20 uA floor (the trim search's too) the figure is
 * set to a value that fails its row, so a dead circuit cannot read as good.
+
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
 .include ../spice/csa_network.spice

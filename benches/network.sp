@@ -4,12 +4,14 @@
 * they sit in use. Each resistor is the voltage across it over the current
 * through it; the op-amp inputs draw no DC current, so one current flows
 * through each side's Rin and Rf.
-
+*
 * Dead-bias guard: idd_op_ua is the supply current of the operating point
-* the analysis rests on. The idle supply is about 108 uA at tt; a bias left
+* the analysis rests on. The idle supply is about 108 uA at tt and 77 uA at
+* ss_cold, the lowest corner (extracted core, 2026-12-25); a bias left
 * in its zero-current state draws only the start-up chain (0.09..0.24 uA)
 * and leakage. Below the 20 uA floor (the trim search's too) the figure is
 * set to a value that fails its row, so a dead circuit cannot read as good.
+
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
 .include ../spice/csa_network.spice
