@@ -297,7 +297,9 @@ crossing that it ran, so none is rated high.
      - Met at every corner with the core extracted: worst 19.05 us at ss_cold, code 0 (code 31 18.92 us,
        code 16 1.52 us); 13.1 to 16.2 us at the other corners, where code 0 is again the slowest
        (``signoff sim signoff/csa.toml startup --out build/sim/startup -j 1``, 2026-12-25, commit a98ede1).
-       Tests pass (``make test``, same day, branch ``bench``).
+       The planted fault ``tests/faults/startup_open.patch`` (no start-up device) reads 200 us, the whole
+       window, at all five corners and fails the row (``signoff run signoff/csa.toml --only faults -j 2``,
+       same day, commit 381fa2a: faults PASS). Tests pass (``make test``, same day, branch ``bench``).
    * - S4
      - The AC and DC benches rest on an operating point. One that settles in the zero-current state leaves
        out near 0 V, and the psrr bench then reads feedthrough as about 70 dB of rejection.
