@@ -73,5 +73,7 @@ def test_hot_and_cold_runs_move_the_offset(sample_runs):
 
 
 def test_trimmed_residual_within_half_a_step(sample_runs):
+    # half the step between the two codes around zero, which the search guarantees (printed to 1 nV)
     figures = sample_runs[27].figures
-    assert abs(figures["offset_trim27_uv"]) <= abs(figures["dac_slope_uv"]) / 2 + 1
+    assert 0 < figures["trim_bracket_step_uv"] < 2 * abs(figures["dac_slope_uv"])
+    assert abs(figures["offset_trim27_uv"]) <= figures["trim_bracket_step_uv"] / 2 + 0.001

@@ -10,7 +10,8 @@ from trim.search import TrimError, search
 from trim.session import SimulationError
 
 STEP = 600.0
-NAMES = {"offset_pretrim_uv", "trim_code", "offset_trimmed_uv", "offset_drift_uv", "offset_trim27_uv", "dac_slope_uv"}
+NAMES = {"offset_pretrim_uv", "trim_code", "offset_trimmed_uv", "offset_drift_uv", "offset_trim27_uv", "dac_slope_uv",
+         "trim_bracket_step_uv"}
 
 
 def linear(offset, slope):
@@ -104,6 +105,10 @@ def test_residual_within_half_the_local_step(sign, rising):
         low = max(code for code in range(32) if ordered[code] <= 0)
         local = ordered[low + 1] - ordered[low]
         assert abs(found.residual) <= local / 2 + 1e-9, (offset, found.code)
+        # the search's own pair: its last code whose offset is not past zero, and the next
+        last = max(code for code in range(32) if sign * values[code] <= 0)
+        assert found.bracket == pytest.approx(abs(values[last + 1] - values[last]), abs=1e-9)
+        assert abs(found.residual) <= found.bracket / 2 + 1e-9
         assert found.residual == min(values, key=abs)
         tighter += local / 2 < abs(found.slope) / 2
     assert tighter > 20
@@ -146,6 +151,7 @@ def test_command_known_figures(signoff_run):
     assert run.figures["offset_trim27_uv"] == pytest.approx(-50.0, abs=0.01)
     assert run.figures["offset_trimmed_uv"] == pytest.approx(50.0, abs=0.01)
     assert run.figures["dac_slope_uv"] == pytest.approx(-600.0, abs=0.01)
+    assert run.figures["trim_bracket_step_uv"] == pytest.approx(600.0, abs=0.01)
     assert run.figures["offset_drift_uv"] == 0
 
 

@@ -5,6 +5,7 @@
 
 import argparse
 import dataclasses
+import math
 import os
 import sys
 import time
@@ -42,6 +43,7 @@ class Trim:
     code: int
     residual: float
     measured: dict
+    bracket: float      # step between the two codes around zero, whose half bounds the residual (nan at code 31)
 
 
 def search(measure):
@@ -72,9 +74,10 @@ def search(measure):
 
     # nearer of the two codes around zero
     # The code above was tried by the search and found past zero, so this costs no run.
+    bracket = abs(offset(code + 1) - offset(code)) if code < TOP else math.nan
     if code < TOP and abs(offset(code + 1)) < abs(offset(code)):
         code += 1
-    return Trim(pretrim, slope, code, offset(code), measured)
+    return Trim(pretrim, slope, code, offset(code), measured, bracket)
 
 
 # ------------------------------------------------------------------------------
@@ -196,6 +199,7 @@ def run(options):
         "offset_drift_uv": f"{abs(held - trim.residual):.3f}",
         "offset_trim27_uv": f"{trim.residual:.3f}",
         "dac_slope_uv": f"{trim.slope:.3f}",
+        "trim_bracket_step_uv": f"{trim.bracket:.3f}",
     }
 
 
