@@ -65,7 +65,7 @@ schematic (`signoff/csa_schematic.toml`). The runs behind the figures below are 
 
 | run | command | netlist |
 |---|---|---|
-| C | `signoff run signoff/csa.toml`, 2026-12-25, commit 5f9ef8f | extracted core, schematic bias and network |
+| C | `signoff run signoff/csa.toml`, 2026-12-25, commit 2b766f4 | extracted core, schematic bias and network |
 | D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 5f9ef8f | extracted core |
 | E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 5f9ef8f | schematic |
 | X | `make extraction`, 2026-12-25, commit 5f9ef8f (`doc/records/extraction.md`) | schematic beside extracted core |
@@ -74,7 +74,10 @@ The five locked corners are tt; ss at 1.62 V and -40 C with high resistors and c
 1.98 V and 105 C with low ones (`ff_hot`); ff at 1.62 V and 105 C with low ones (`ff_hot_lv`); and the kit's fs
 skew (slow NMOS, fast PMOS) at 1.62 V and 105 C with low ones (`fs_hot_lv`). The table gives each row's worst
 figure over them and where it falls. Offset rows use 20 fixed-seed mismatch samples at tt. The schematic column
-is the worst figure of the same row with the core as a schematic (run X).
+is the worst figure of the same row with the core as a schematic (run X), whose benches predate the start-up at
+the trim ends and the noise at three codes. In run C the bench `model` fits the Verilog-A model at each corner
+from block simulations of the transistors and runs it in the ac bench's circuit; the two rows marked model judge
+the model.
 
 | row | limit | worst, extracted core | where | worst, schematic | run |
 |---|---|---|---|---|---|
@@ -88,8 +91,9 @@ is the worst figure of the same row with the core as a schematic (run X).
 | `bandwidth`, closed loop | at least 400 kHz | 654 kHz | ss_cold | 688 kHz | C |
 | `supply_current` | at most 300 uA | 108 uA | tt | 108 uA | C |
 | `input_resistance` | at least 25 kOhm | 28.2 kOhm | fs_hot_lv | 28.2 kOhm | C |
-| `startup` from the zero-current state | at most 50 us | 2.45 us | ss_cold | 2.33 us | C |
-| `model_bandwidth` | at most 10 % | not measured | | | the model is not built |
+| `startup` from the zero-current state, codes 0, 16 and 31 | at most 50 us | 19.05 us | ss_cold, code 0 | 2.33 us (code 16 alone, run X's bench) | C |
+| `model_bandwidth`: the model's closed-loop bandwidth against the transistors' | at most 10 % | 0.55 % (model against extracted core) | fs_hot_lv | | C |
+| `model_psrr_1mhz` (project row): the model's PSRR at 1 MHz | at least 30 dB | 35.2 dB (model) | fs_hot_lv | | C |
 | `dac_step_min` / `dac_step_max` | 540 / 700 uV | 600 / 676 uV | ss_cold / fs_hot_lv | 597 / 684 uV | C |
 | `dac_monotonic` | 1 | 1 | every corner | 1 | C |
 | `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 9029 / 9629 uV | ss_cold | 8976 / 9573 uV | C |
@@ -105,23 +109,26 @@ The reported and stretch rows of run C follow.
 | `offset_pretrim_sigma` | reported | 1409 uV | tt, 20 samples |
 | `overshoot` | reported | 0 % | every corner |
 | `psrr_1mhz_40db` | at least 40 dB | 35.2 dB, missed | fs_hot_lv |
-| `noise_10k` | at most 50 nV/rtHz | 56.3 nV/rtHz, missed | ff_hot_lv |
+| `noise_10k`, worst of codes 0, 16 and 31 | at most 50 nV/rtHz | 58.1 nV/rtHz, missed | ff_hot_lv, code 0 |
 | `gain_margin_budget` (plan) | at least 10 dB | 16.7 dB, met | fs_hot_lv |
 
-In CI (`.ci/run`) the configurations `csa` and `csa_schematic` end SIGNOFF OPEN and `csa_core` ends SIGNOFF
-PASS: every check passes except the open items of `signoff/pending`, which CI prints. Those are the Verilog-A
-model and its bandwidth row, the plain-Miller fault that waits for it, the headroom budget at fs_hot_lv and
-ff_hot_lv (three recorded attempts in `doc/notes/opamp-load-headroom-fs.md`), the two missed stretch rows, two
-plan budgets, two expected misses of the sizing sheet, the review findings S3 to S5, and one fault of the
-sign-off command's labels. Every binding row of the specification is met with the drawn core extracted at all
-five corners; the model's row is not built.
+In CI (`.ci/run`) the configuration `csa_schematic` ends SIGNOFF OPEN and `csa` and `csa_core` end SIGNOFF
+PASS with every item passed and the planted faults caught (the start-up device left out; plain Miller, on the
+transistors' and on the model's PSRR; a crossed input-pair unit in the layout). What stays open is in
+`signoff/pending`, which CI prints: the headroom budget at fs_hot_lv and ff_hot_lv (three recorded attempts in
+`doc/notes/opamp-load-headroom-fs.md`), the two missed stretch rows, two plan budgets, two expected misses of
+the sizing sheet, and one fault of the sign-off command's labels. Every binding row of the specification is met
+with the drawn core extracted at all five corners, and the model's row is met there too.
 
-Three records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
+Four records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
 corners (`make crossings`, on the schematic: every row met at the six crossings but the headroom budget, 32.3 mV
 at ff, 105 C, 1.62 V with high passives), the trim search over 200 mismatch samples (`make montecarlo`,
 on the extracted core: pre-trim sigma 1244 uV, trimmed offset at most 305 uV, drift at most 260 uV, no
-sample past either limit and none trimmed to an end code) with the histogram `doc/offset_histogram.png`, and each row's worst figure on the schematic
-beside the extracted core (`make extraction`).
+sample past either limit and none trimmed to an end code) with the histogram `doc/offset_histogram.png`, each
+row's worst figure on the schematic beside the extracted core (`make extraction`), and the records by the
+Verilog-A model fitted at the five corners (`make model-records`, `doc/records/model.md`: linearity over the
+shunt range, the output spectrum with a 1 MHz supply ripple, and trim calibration over 1000 drawn offsets, every
+figure from the model).
 
 ## 4. Layout
 
