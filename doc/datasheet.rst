@@ -125,8 +125,11 @@ fixed-seed mismatch samples at ``tt``.
 Every figure below names the run that made it, from the table that follows. In runs S and O the core is the
 drawn layout extracted by Magic with its wiring capacitance, inside the schematic bias and network; this is
 written *extraction* in the tables. signoff's ``values.csv`` writes 'schematic' for these runs as well (an open
-item of section 8), so the netlist of each run was read from the cell files of its decks: all 141 decks of run S
-and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks of run T does.
+item of section 8), so the netlist of each run was read from the cell files of its decks: all 146 decks of run S
+and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks of run T does. Figures marked
+*model* come from the Verilog-A model (``model/csa.va``), which the bench ``model`` of run S fits at each corner
+from block simulations of the transistors (the extracted core in the schematic bias and network) and runs in
+the ac bench's circuit.
 
 .. list-table::
    :header-rows: 1
@@ -136,16 +139,17 @@ and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks
      - Command, date, commit
      - Netlist
    * - S
-     - ``signoff sim signoff/csa.toml gain network loop ac psrr noise supply step startup dac trim -j 2
-       --out build/datasheet/extracted``, 2026-12-25, commit 1d35090 (what ``make datasheet JOBS=2`` runs first)
+     - ``signoff sim signoff/csa.toml gain network loop ac psrr noise supply step startup dac trim model -j 4
+       --out build/datasheet/extracted``, 2026-12-25, commit 54ce97f (what ``make datasheet JOBS=4`` runs first)
      - extraction, five corners, 20 samples at tt
    * - T
-     - ``signoff sim signoff/csa.toml ac --schematic -j 2 --out build/datasheet/schematic``, 2026-12-25, the
-       circuit and benches of commit 1d35090 (what ``make datasheet JOBS=2`` runs second)
+     - ``signoff sim signoff/csa.toml ac --schematic -j 4 --out build/datasheet/schematic``, 2026-12-25, commit
+       54ce97f (what ``make datasheet JOBS=4`` runs second)
      - schematic, five corners
    * - O
      - ``signoff sim signoff/csa.toml dac --samples 0 --at vsh=-0.2,-0.05,-0.03,0.03,0.05,0.2 -j 2
-       --out build/datasheet/overdrive``, 2026-12-25, the circuit and benches of commit 1d35090
+       --out build/datasheet/overdrive``, 2026-12-25, the circuit and benches of commit 1d35090 (the circuit
+       is that of run S; the dac bench has since gained its dead-bias guard)
      - extraction, five corners, shunt past its range
    * - X
      - ``make extraction``, 2026-12-25, commit 5f9ef8f (the record *Extraction's effect*)
@@ -161,11 +165,9 @@ and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks
        over 200 samples gives it
      - extraction, 200 samples at tt
 
-Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. ``make datasheet JOBS=2
-DATASHEET=build/datasheet_check PLOTS=build/datasheet_check/png`` on commit e803d19 repeated runs S and T, and
-the ``values.csv`` of each equals that of the run it repeats, line for line. Run S gave the same worst figure,
-at the same corner, as the README's run C for every row that both hold. The Verilog-A model is not built yet, so
-no figure of this datasheet comes from the model.
+Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. Run S gave the same
+worst figure, at the same corner, as the README's run C for every row that both hold. Run X's benches predate
+the start-up at the trim ends and the noise at three codes.
 
 5.2 Specified rows
 ------------------
@@ -238,11 +240,11 @@ schematic. Gain is taken over -25 to +25 mV with sn at 0 V, and PSRR at trim cod
      - 5.34 mV (fs_hot_lv)
      - 5.23 mV (X)
      - yes
-   * - Start-up from the zero-current bias state
+   * - Start-up from the zero-current bias state, codes 0, 16 and 31
      - at most 50 us
-     - 1.63 us
-     - 2.45 us (ss_cold)
-     - 2.33 us (X)
+     - 16.2 us
+     - 19.05 us (ss_cold, code 0)
+     - 2.33 us (X, code 16 alone)
      - yes
    * - DAC step, smallest and largest over 31 transitions
      - 540 to 700 uV
@@ -270,10 +272,16 @@ schematic. Gain is taken over -25 to +25 mV with sn at 0 V, and PSRR at trim cod
      - yes
    * - Model's closed-loop bandwidth against the transistors
      - at most 10 %
-     - not yet measured
-     - not yet measured
+     - 0.44 % (model 860 kHz, extraction 863 kHz)
+     - 0.55 % (fs_hot_lv)
      - 
-     - open: the model is not built
+     - yes
+   * - Model's PSRR at 1 MHz, code 16 (project row)
+     - at least 30 dB
+     - 45.8 dB (model)
+     - 35.2 dB (fs_hot_lv, model)
+     - 
+     - yes
    * - Drawn core: DRC errors, LVS
      - zero, match
      - 
@@ -311,10 +319,10 @@ they have one.
      - 45.8 dB (code 16)
      - 35.2 dB (fs_hot_lv, code 16)
      - no
-   * - Input-referred noise at 10 kHz, ``.noise``
+   * - Input-referred noise at 10 kHz, ``.noise``, worst of codes 0, 16 and 31
      - at most 50 nV/rtHz
-     - 55.6 nV/rtHz
-     - 56.3 nV/rtHz (ff_hot_lv)
+     - 58.1 nV/rtHz
+     - 58.1 nV/rtHz (ff_hot_lv, code 0)
      - no
    * - Loop gain margin (plan's budget)
      - at least 10 dB
@@ -376,12 +384,13 @@ line). The PSRR deck runs once per trim code, so each code's run folder (``CORNE
 ``curve_psrr.txt``. Before it draws a curve, the script reads from it the figure that its own run printed
 (bandwidth, phase margin, PSRR at 1 MHz, settled error, DAC range and steps) and stops if the two disagree.
 ``make datasheet`` runs S and T and the script; each picture names its run folder, corners, netlist and commit
-in small print. The curves below come from runs S and T on commit 1d35090.
+in small print. The curves below come from runs S and T on commit 54ce97f.
 
 .. figure:: closed_loop.png
 
-   Closed-loop gain from the shunt to ``out`` with 10 pF: extraction at every corner (run S) and the schematic
-   at tt (run T). The Verilog-A model's curve is not drawn because the model is not built yet.
+   Closed-loop gain from the shunt to ``out`` with 10 pF: extraction at every corner (run S), the schematic
+   at tt (run T) and the Verilog-A model fitted at tt (model, run S). The model's -3 dB point lies within
+   0.44 % of the extraction's at tt; above it the model falls faster than the extraction.
 
 .. figure:: psrr.png
 
@@ -462,7 +471,8 @@ During the supply ramp the output is not valid: the step curve of section 6 show
 range before it settles at 0.6 V, and the ADC should discard samples until the supply is up and the output has
 settled. No figure of the power-up time from 0 V is measured; the settled level at 50 to 60 us is within the
 function row at every corner (run S). With the supply already present, the bias leaves its zero-current state
-and the output enters 15 mV of its level within 2.45 us at every corner (run S, start-up row).
+and the output enters 15 mV of its level within 19.05 us at every corner and trim code (run S, start-up row,
+slowest at code 0 and ``ss_cold``, where the DAC's gate line, about 14 pF, slews from vdd).
 
 The trim pins are static. The trim search (``make trim``, and the ``trim`` bench in runs S and M) measures the
 27 C offset and picks the code; one code moves the input-referred offset by 600 to 676 uV over the corners
@@ -481,27 +491,19 @@ follows.
 
    * - Item
      - State
-   * - Verilog-A model and its bandwidth row
-     - Not built: the model's closed-loop bandwidth against the transistors (limit 10 %) is not yet measured,
-       and the closed-loop plot has no model curve.
-   * - Plain-Miller planted fault
-     - Not built; it waits for the model.
    * - Op-amp headroom budget (schematic)
      - Missed: -28.0 mV at ``fs_hot_lv`` and 48.8 mV at ``ff_hot_lv`` against 50 mV (run E), three recorded
        attempts, none kept.
    * - PSRR at 1 MHz, 40 dB stretch
      - Missed at ``fs_hot_lv``: 35.2 dB (run S); met at the other corners.
    * - Noise at 10 kHz, 50 nV/rtHz stretch
-     - Missed: 53.5 to 56.3 nV/rtHz over the corners (run S).
+     - Missed: 57.1 to 58.1 nV/rtHz over the corners, worst at code 0 (run S).
    * - Pre-trim offset budget and open-loop gain budget
      - The pre-trim sigma is 1409 uV against the plan's 1.0 mV (run S); no bench reads the open-loop gain at the
        output's ends.
    * - Sizing sheet's expected misses
      - The damping seen from the inputs and the rising slew rate differ from ngspice (listed misses of the
        sizing tests).
-   * - Design review cases S3, S4, S5
-     - Start-up at the trim ends, a floor on the supply current in the AC and DC benches, and known-answer tests
-       of the decks' own measurements are not built yet.
    * - Netlist label of ``signoff``
      - ``values.csv`` writes 'schematic' for a run with the extracted core; the records and ``doc/plots.py`` read
        the decks' cell files instead.
