@@ -50,6 +50,22 @@ TRIM_PINS = "trim0 trim1 trim2 trim3 trim4"
 # decks
 # ------------------------------------------------------------------------------
 
+def ac_runs(prefix):
+    """The two AC runs that both circuits share: shunt to out, then supply to out, into PREFIX_ac.txt and
+    PREFIX_psrr.txt."""
+    return f"""* shunt to out, half on each terminal
+alter vsp ac = 0.5
+alter vsn ac = -0.5
+ac dec 40 100 100meg
+wrdata {prefix}_ac.txt v(out)
+* supply to out
+alter vsp ac = 0
+alter vsn ac = 0
+alter vdd ac = 1
+ac dec 40 100 100meg
+wrdata {prefix}_psrr.txt v(out)"""
+
+
 def loop_deck(header, netlist):
     """The leaf cells in the gain-of-20 loop with a break at the output: core side outc, network side out."""
     return f"""* model fit: loop gain of the transistors, broken between the core's out and the network's out
@@ -127,17 +143,7 @@ let out_c16 = v(out)
 let ref_c16 = v(ref)
 let idd_op_ua = abs(i(vdd)) * 1e6
 print out_c16 ref_c16 idd_op_ua
-* shunt to out, half on each terminal
-alter vsp ac = 0.5
-alter vsn ac = -0.5
-ac dec 40 100 100meg
-wrdata closed_ac.txt v(out)
-* supply to out
-alter vsp ac = 0
-alter vsn ac = 0
-alter vdd ac = 1
-ac dec 40 100 100meg
-wrdata closed_psrr.txt v(out)
+{ac_runs('closed')}
 .endc
 .end
 """
@@ -164,15 +170,7 @@ set wr_vecnames
 op
 let model_out_c16 = v(out)
 print model_out_c16
-alter vsp ac = 0.5
-alter vsn ac = -0.5
-ac dec 40 100 100meg
-wrdata model_ac.txt v(out)
-alter vsp ac = 0
-alter vsn ac = 0
-alter vdd ac = 1
-ac dec 40 100 100meg
-wrdata model_psrr.txt v(out)
+{ac_runs('model')}
 .endc
 .end
 """

@@ -155,6 +155,20 @@ def trim_sources(vdd, code=MIDDLE):
     return "\n".join(f"vt{k} trim{k} 0 dc {vdd * ((code >> k) & 1):g}" for k in range(5))
 
 
+def drive(vdd, supply, shunt_p, shunt_n):
+    """The ac bench's drive around the model: supply, the two shunt halves and ref through 50 Ohm, the trim
+    pins at code 16 and the 10 pF load. Each source's value is given as a SPICE source specification."""
+    return f"""vdd vdd 0 {supply}
+vsp vsp 0 {shunt_p}
+vsn vsn 0 {shunt_n}
+rsp vsp sp 50
+rsn vsn sn 50
+vref vrefs 0 dc 0.9
+rref vrefs ref 50
+{trim_sources(vdd)}
+cload out 0 10p"""
+
+
 def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -174,15 +188,7 @@ def sweep(folder, parameters, vdd):
         steps.append(f"alter vsp dc = {mv / 2000:.6g}\nalter vsn dc = {-mv / 2000:.6g}\nop\nlet lin_{k} = v(out)\nprint lin_{k}")
     text = f"""* model linearity
 {model_lines(parameters)}
-vdd vdd 0 dc {vdd:g}
-vsp vsp 0 dc 0
-vsn vsn 0 dc 0
-rsp vsp sp 50
-rsn vsn sn 50
-vref vrefs 0 dc 0.9
-rref vrefs ref 50
-{trim_sources(vdd)}
-cload out 0 10p
+{drive(vdd, f"dc {vdd:g}", "dc 0", "dc 0")}
 .control
 pre_osdi {OSDI}
 {chr(10).join(steps)}
@@ -198,15 +204,8 @@ def spectrum(folder, parameters, vdd):
     """Transient with a 1 MHz supply ripple and a 1 kHz shunt sine; tones at the output after 0.5 ms."""
     text = f"""* model spectrum
 {model_lines(parameters)}
-vdd vdd 0 dc {vdd:g} sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g})
-vsp vsp 0 dc 0 sin(0 {SHUNT_V / 2:g} {SHUNT_HZ:g})
-vsn vsn 0 dc 0 sin(0 {-SHUNT_V / 2:g} {SHUNT_HZ:g})
-rsp vsp sp 50
-rsn vsn sn 50
-vref vrefs 0 dc 0.9
-rref vrefs ref 50
-{trim_sources(vdd)}
-cload out 0 10p
+{drive(vdd, f"dc {vdd:g} sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g})", f"dc 0 sin(0 {SHUNT_V / 2:g} {SHUNT_HZ:g})",
+        f"dc 0 sin(0 {-SHUNT_V / 2:g} {SHUNT_HZ:g})")}
 .control
 pre_osdi {OSDI}
 tran 10n 1.5m 0.5m 10n
