@@ -192,15 +192,18 @@ def run(options):
             raise TrimError(f"code {trim.code} at 27 C gave {trim.residual:.4f} uV, then {held:.4f} uV: the session does not repeat")
         record.write(f"* {time.monotonic() - started:.1f} s\n")
 
-    return {
+    figures = {
         "offset_pretrim_uv": f"{trim.pretrim:.3f}",
         "trim_code": f"{trim.code:d}",
         "offset_trimmed_uv": f"{abs(held):.3f}",
         "offset_drift_uv": f"{abs(held - trim.residual):.3f}",
         "offset_trim27_uv": f"{trim.residual:.3f}",
         "dac_slope_uv": f"{trim.slope:.3f}",
-        "trim_bracket_step_uv": f"{trim.bracket:.3f}",
     }
+    # At code 31 no code lies past zero, so there is no bracketing step, and 'nan' is no figure to print.
+    if math.isfinite(trim.bracket):
+        figures["trim_bracket_step_uv"] = f"{trim.bracket:.3f}"
+    return figures
 
 
 def parse(arguments):
