@@ -16,15 +16,15 @@ DEVICES = [
     ("m1b", f"{OPAMP}.xm1b1", "pfet_01v8"), ("m3a", f"{OPAMP}.xm3a", "nfet_01v8"),
     ("m3b", f"{OPAMP}.xm3b", "nfet_01v8"), ("m4a", f"{OPAMP}.xm4a", "nfet_01v8"),
     ("m4b", f"{OPAMP}.xm4b", "nfet_01v8"), ("m5a", f"{OPAMP}.xm5a", "pfet_01v8_lvt"),
-    ("m5b", f"{OPAMP}.xm5b", "pfet_01v8_lvt"), ("m6a", f"{OPAMP}.xm6a", "pfet_01v8_lvt"),
-    ("m6b", f"{OPAMP}.xm6b", "pfet_01v8_lvt"), ("m7", f"{OPAMP}.xm7", "pfet_01v8_lvt"),
+    ("m5b", f"{OPAMP}.xm5b", "pfet_01v8_lvt"), ("m7", f"{OPAMP}.xm7", "pfet_01v8_lvt"),
     ("m8", f"{OPAMP}.xm8", "nfet_01v8"),
     # op-amp's local bias mirrors
     ("mpc", f"{OPAMP}.xmpc", "pfet_01v8"), ("mpn", f"{OPAMP}.xmpn", "pfet_01v8"),
     ("mp8", f"{OPAMP}.xmp8", "pfet_01v8"), ("mnc", f"{OPAMP}.xmnc", "nfet_01v8"),
-    # bias legs' cascodes
-    # The legs' mirror units sit at 0.14 V by design under their cascodes, which
-    # hold that Vds, so their margin is a fixed ratio error and is not listed.
+    # bias legs: mirror units and their cascodes
+    ("mo1", f"{BIAS}.xmo1", "nfet_01v8"), ("mo2", f"{BIAS}.xmo2", "nfet_01v8"),
+    ("mo3", f"{BIAS}.xmo3", "nfet_01v8"), ("mo4", f"{BIAS}.xmo4", "nfet_01v8"),
+    ("mo5", f"{BIAS}.xmo5", "nfet_01v8"), ("mo6", f"{BIAS}.xmo6", "nfet_01v8"),
     ("mc1", f"{BIAS}.xmc1", "nfet_01v8"), ("mc6", f"{BIAS}.xmc6", "nfet_01v8"),
 ]
 

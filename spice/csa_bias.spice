@@ -70,11 +70,11 @@ xms    su     ng  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 xmst   pg     su  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
-* The 0.5/3 diode runs at about 18 times the cascodes' current density, so
-* vcas sits one weak-inversion Vdsat above their Vgs and the mirror units
-* keep 0.11..0.17 V of Vds.
+* The 0.5/6 diode puts vcas one Vdsat and 59 mV or more above the mirror
+* units' saturation at every corner. The 0.5/3 diode left the ib_amp
+* units in triode at ff and 105 C (Vov 0.13..0.22 V: not weak inversion).
 xmpc   vcas   pg   vdd  vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmnc   vcas   vcas vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnc   vcas   vcas vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ib_amp leg, 5 uA
 * A pin can sit as low as 0.22 V at ss, -40 C, 1.62 V, so the cascodes are
@@ -126,14 +126,19 @@ xmpc5  nd     pc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64
 * The PTAT unit gives about 40 % of the sum at tt. That share makes the
 * DAC step, 2 Iu / gm1, flat within 600..625 uV over the four corners.
 xmps   nd     pg   vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmnd1  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd2  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd3  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd4  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd1  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnd2  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnd3  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnd4  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ib_dac leg, 0.92 uA at tt
-* One unit under the four of the sum diode, cascoded like ib_amp.
-xmo6   cd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc6   ib_dac vcas cd   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One unit under the four of the sum diode, cascoded like ib_amp. Every DAC
+* unit shares this leg's current noise, which cancels at code 16 and
+* reaches the output whole at codes 0 and 31. At a fixed current a strongly
+* inverted device's flicker current falls as 1/L^2, so the sum diode and
+* its unit are 12/16, not 4/8, and a 3 um cascode leaves the leg its room
+* under the DAC's gate line at ss, -40 C.
+xmo6   cd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmc6   ib_dac vcas cd   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends csa_bias
