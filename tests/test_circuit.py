@@ -31,8 +31,8 @@ def ngspice(case, folder):
 
 def test_inp_raises_out(tmp_path):
     figures = ngspice(CASES / "polarity_openloop.sp", tmp_path)
-    # balance within a few mV of inn, and +1 mV on inp drives out up towards vdd
-    assert abs(figures["balance"] - 0.043) < 0.003
+    # balance within 1 mV of inn, inside the deck's 2 mV sweep, and +1 mV on inp drives out up towards vdd
+    assert abs(figures["balance"] - 0.043) < 0.001
     assert figures["out_above"] > figures["out_below"] + 0.5
     assert figures["out_above"] > 0.9 > figures["out_below"]
 

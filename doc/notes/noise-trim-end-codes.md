@@ -29,7 +29,8 @@ extracted core devices 122 against 2 each. The output total went from 1260 to 13
 
 ## Fix
 
-None taken yet: the row is a stretch row and stays in `signoff/pending` with its worst code. Candidates, not
-tried: a larger ib_dac mirror unit (xmo6) and sum diode, whose current noise falls with their gm over the
-leg's current; or a low-pass on ib_dac, which already carries about 14 pF of unit gates, though a pole under
-10 kHz needs more than 1 MOhm in series.
+The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 12/16. At a fixed current the
+flicker current of a strongly inverted device falls as 1/L^2, whatever its width; the width keeps its Vdsat,
+so the leg keeps its room under the DAC's gate line. At fs_hot_lv, code 0, on the schematic with the op-amp of
+the same change, xmo6's share of the input noise fell from 10.7 to about 5 nV/rtHz. A filter on ib_dac was
+not taken: one slow enough to help at 10 kHz (tau of 53 us or more) puts start-up at code 0 near 140 us.

@@ -26,3 +26,11 @@ noise fell from 60 to 51.1..52.4 nV/rtHz, still above 50, while the sinks' own m
 fs_hot_lv and 37 mV at ff_hot_lv, and the loop gain at 100 Hz fell from 48 to 45 dB at fs_hot_lv (larger
 Vdsat at the longer length). The change was not kept. With the devices fingered as drawn the tail runs at
 19.9 uA, which raises gm1, and the extracted core gives 53.6 to 56.3 nV/rtHz.
+
+## Fix
+
+With the load changed to a simple mirror (see the note "Op-amp load headroom at the fast-PMOS skew") the sinks
+went to 18/18 um, close to the kit's longest bin for nfet_01v8 (20 um; 27 um found no model), at a sink current
+of 3.5 x ib, and the input-pair units to 30/1.5 um (45 um2 a unit). On the schematic the worst input noise over
+codes 0, 16 and 31 is 45.0..48.3 nV/rtHz over the five corners. Pair units of 40/2 gave 1 nV/rtHz less and
+cost 5 degrees of phase margin through the input pole; units of 20/1 gave 50.6 nV/rtHz.

@@ -36,12 +36,32 @@ Vdsat 0.25 V, has no room under vdd.
    15 there, so the change was not kept. Lengthening M5 and M6 did not cure it (18.9 mV).
 
 A separate try moved xmpc alone out of triode (a low-Vt xmpc mirrored from its own low-Vt diode): it reached
-45 mV, but PSRR at 1 MHz stayed at 35.6 dB at fs_hot_lv and fell from 47.4 to 44.4 dB at tt, because vcn's
-ripple there comes mostly through the fold sinks' gate line vbn and the cascodes' overlap to ya, not through
-xmpc. Not kept.
+45 mV, but PSRR at 1 MHz stayed at 35.6 dB at fs_hot_lv and fell from 47.4 to 44.4 dB at tt. Not kept.
+That try kept the 4.5/9 sinks, whose Vdsat of 0.67 V at fs_hot_lv still held vcn near the rail.
 
-## Status
+## The ripple path
 
-The op-amp keeps the self-cascode load. The headroom budget stands as a binding row of
-`signoff/csa_schematic.toml` with its figure in `signoff/pending`. A cure needs the NMOS-mirror stage of
-attempt 3 with ya held near x (a diode-side level that follows vdd - Vsg7), which means a new review.
+An earlier version of this note put vcn's ripple mostly on the fold sinks' gate line vbn. That was wrong.
+With xmpc replaced by an ideal current source PSRR at 1 MHz at fs_hot_lv goes from 36.0 to 58.0 dB, while a
+clean supply for the bias cell alone gives 37.3 dB: the path is xmpc in triode, which puts 0.41 V/V of the
+ripple on vcn and 0.30 V/V on the folds.
+
+## Fix
+
+Two changes, simulated first on the schematic (`signoff sim ... --schematic` at the five corners with the
+headroom bench of `signoff/csa_schematic.toml`):
+
+1. The fold sinks at 18/18 (W/L twice that of 4.5/9, with their diode xmnb 7/18 and the cascode diode xmnc
+   1.9/10). Vdsat3 falls, the folds and vcn come down, and xmpc keeps 124 mV at fs_hot_lv.
+2. The self-cascode load replaced by a simple low-Vt mirror, M5A/M5B at 64/8. On the x side M5B has all of
+   Vsg7 for one Vdsat (94 mV of room at fs_hot_lv), and both mirror devices sit at a Vsd near Vsg7, so the
+   mirror adds no systematic offset. L = 8 gives the first stage its gain. The mirror pole at ya limits the
+   size: 128/8 gave 5 dB more gain and cost 12 degrees of phase margin.
+
+With the bias mirror units on a 0.5/6 cascode diode, every device of the headroom bench keeps 59 mV or more at
+the five corners and at ff, 105 C, 1.62 V with high passives. Loop gain at 100 Hz at fs_hot_lv went from 52 to
+58 dB, PSRR at 1 MHz there from 34.3 dB to 43.8 dB (worst code), gain error from 0.46 % to 0.33 %, all on the
+schematic. The figures with the drawn core are in the README.
+
+The NMOS-mirror first stage of attempt 3 was not taken up again: its mirror pole at the sinks' gates (18/18
+devices, about 3.7 pF on 80 uS) falls near 3 MHz, and its current sources' drains sit at different Vds.
