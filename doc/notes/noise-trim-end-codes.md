@@ -29,8 +29,10 @@ extracted core devices 122 against 2 each. The output total went from 1260 to 13
 
 ## Fix
 
-The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 12/16. At a fixed current the
-flicker current of a strongly inverted device falls as 1/L^2, whatever its width; the width keeps its Vdsat,
-so the leg keeps its room under the DAC's gate line. At fs_hot_lv, code 0, on the schematic with the op-amp of
-the same change, xmo6's share of the input noise fell from 10.7 to about 5 nV/rtHz. A filter on ib_dac was
-not taken: one slow enough to help at 10 kHz (tau of 53 us or more) puts start-up at code 0 near 140 us.
+The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 12/16, six times the gate area;
+the width keeps the unit's Vdsat, so the leg keeps its room under the DAC's gate line. At fs_hot_lv, code 0, on
+the schematic with the op-amp of the same change (per-device contributions of `noise v(out) vsp lin 1 10k 10k 1`
+in the noise deck of `signoff sim ... --schematic`), xmo6's share of the input noise fell only from 10.7 to
+8.7 nV/rtHz, less than its area predicts, so more of it is not flicker. It is now the third source after the
+two fold sinks (15.0 and 14.6) and ahead of each input-pair unit (7.5). A filter on ib_dac was not taken: one
+slow enough to help at 10 kHz (tau of 53 us or more) puts start-up at code 0 near 140 us.
