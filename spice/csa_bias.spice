@@ -126,19 +126,19 @@ xmpc5  nd     pc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64
 * The PTAT unit gives about 40 % of the sum at tt. That share makes the
 * DAC step, 2 Iu / gm1, flat within 600..625 uV over the four corners.
 xmps   nd     pg   vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmnd1  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmnd2  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmnd3  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmnd4  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnd1  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmnd2  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmnd3  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmnd4  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ib_dac leg, 0.92 uA at tt
 * One unit under the four of the sum diode, cascoded like ib_amp. Every DAC
 * unit shares this leg's current noise, which cancels at code 16 and
-* reaches the output whole at codes 0 and 31. At a fixed current a strongly
-* inverted device's flicker current falls as 1/L^2, so the sum diode and
-* its unit are 12/16, not 4/8, and a 3 um cascode leaves the leg its room
-* under the DAC's gate line at ss, -40 C.
-xmo6   cd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmc6   ib_dac vcas cd   vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* reaches the output whole at codes 0 and 31, so the sum diode and its unit
+* are long (24/16, not 4/8). The DAC's gate line sits lowest at ss, -40 C,
+* 1.62 V with low resistors; there the wide unit and a narrow cascode share
+* the room (38 mV for xmc6, 75 mV for xmo6).
+xmo6   cd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmc6   ib_dac vcas cd   vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends csa_bias

@@ -29,8 +29,9 @@ extracted core devices 122 against 2 each. The output total went from 1260 to 13
 
 ## Fix
 
-The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 12/16, six times the gate area;
-the width keeps the unit's Vdsat, so the leg keeps its room under the DAC's gate line. At fs_hot_lv, code 0, on
+The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 12/16 (six times the gate area),
+and then to 24/16 so that the leg and its cascode keep their room under the DAC's gate line at ss, -40 C,
+1.62 V with low resistors (24/16 gave the same noise as 12/16). At fs_hot_lv, code 0, on
 the schematic with the op-amp of the same change (per-device contributions of `noise v(out) vsp lin 1 10k 10k 1`
 in the noise deck of `signoff sim ... --schematic`), xmo6's share of the input noise fell only from 10.7 to
 8.7 nV/rtHz, less than its area predicts, so more of it is not flicker. It is now the third source after the
