@@ -23,11 +23,14 @@ namespace eval csa_trimdac {
     variable we 17.0
 
     # bus x in an active column
+    # The fold buses run in met3 over the switch pair's outer diffusions and
+    # drop onto them by a via stack, so no select lane runs beside a fold;
+    # those diffusions carry met1 only under the stack (viadrn 40).
     variable bus
-    array set bus {
-        vdd 0.325 vss 2 trim0 4 trimb0 6 trim1 8 trimb1 10 trim2 12 trimb2 14
-        trim3 16 trimb3 18 trim4 20 trimb4 22 ib 24 folda 26 foldb 28
-    }
+    array set bus [list \
+        vdd 0.325 vss 2 trim0 4 trimb0 6 trim1 8 trimb1 10 trim2 12 trimb2 14 \
+        trim3 16 trimb3 18 trim4 20 trimb4 22 ib 24 \
+        folda [expr {$xp - 0.94}] foldb [expr {$xp + 0.94}]]
 
     # tracks
     variable north {ib 78.4 folda 78.9 foldb 79.4}
@@ -167,7 +170,7 @@ proc csa_trimdac::unit {} {
     subcell csa_trimdac_unit {
         # the source: three series fingers, vdd | t1 | t2 | mid
         dev src sky130_fd_pr__pfet_01v8 $xs $yo w 1 l 16 nf 3 guard 0 botc 0
-        dev sw sky130_fd_pr__pfet_01v8 $xp $yo w 1 l 0.5 nf 2 guard 0 botc 0
+        dev sw sky130_fd_pr__pfet_01v8 $xp $yo w 1 l 0.5 nf 2 guard 0 botc 0 viadrn 40
         rect nwell 0 0 $wu $hu
 
         # gate bridges over the two inner diffusions
@@ -190,15 +193,10 @@ proc csa_trimdac::unit {} {
         rect li 0.24 [expr {$yo - 1.6}] $xt [expr {$yo - 1.4}]
         rect li 0.24 [expr {$yo - 1.6}] 0.41 [expr {$yo - 0.6}]
 
-        # drops: a, sela, selb, b
-        foreach {x1 x2 k} [list \
-                [expr {$xp - 0.905}] [expr {$xp - 0.675}] 0 \
-                [expr {$xp - 0.48}] [expr {$xp - 0.31}] 1 \
-                [expr {$xp + 0.31}] [expr {$xp + 0.48}] 2 \
-                [expr {$xp + 0.675}] [expr {$xp + 0.905}] 3] {
-            set yl [expr {$yo + [lindex $lane $k] - 0.13}]
-            set top [expr {$k == 1 || $k == 2 ? $yo + 0.6 : $yo}]
-            rect m1 $x1 $yl $x2 $top
+        # gate drops to the sela and selb lanes; the array draws the a and b
+        # drops where a unit needs them
+        foreach {x1 k} [list [expr {$xp - 0.48}] 1 [expr {$xp + 0.31}] 2] {
+            rect m1 $x1 [expr {$yo + [lindex $lane $k] - 0.13}] [expr {$x1 + 0.17}] [expr {$yo + 0.6}]
         }
     }
 }
@@ -262,10 +260,20 @@ proc csa_trimdac_draw {} {
                     O {set nets {folda vdd vss foldb}}
                     default {set nets [list folda trimb$t trim$t foldb]}
                 }
+                # a fold bus drops straight onto its diffusion; other nets
+                # reach a and b through a drop and a lane
                 set ends [list [expr {$xp - 0.675}] [expr {$xp - 0.31}] [expr {$xp + 0.48}] [expr {$xp + 0.905}]]
-                foreach net $nets yl $lane xe $ends {
+                foreach net $nets yl $lane xe $ends k {0 1 2 3} {
                     set bx [expr {$x + $bus($net)}]
                     set yy [expr {$y + $yo + $yl}]
+                    if {$net eq "folda" || $net eq "foldb"} {
+                        via1 $bx [expr {$y + $yo - 0.18}]
+                        via2 $bx [expr {$y + $yo - 0.18}]
+                        continue
+                    }
+                    if {$k == 0 || $k == 3} {
+                        rect m1 [expr {$x + $xe - 0.23}] [expr {$yy - 0.13}] [expr {$x + $xe}] [expr {$y + $yo}]
+                    }
                     rect m1 [expr {$bx - 0.16}] [expr {$yy - 0.13}] [expr {$x + $xe}] [expr {$yy + 0.13}]
                     via1 $bx $yy
                 }
@@ -302,7 +310,12 @@ proc csa_trimdac_draw {} {
             if {$c == 0 || $c == $ncol - 1} continue
             foreach {net y} $north {
                 set bx [expr {$x0 + $bus($net)}]
-                rect m2 [expr {$bx - 0.13}] 0 [expr {$bx + 0.13}] $y
+                if {$net eq "ib"} {
+                    rect m2 [expr {$bx - 0.13}] 0 [expr {$bx + 0.13}] $y
+                } else {
+                    rect m3 [expr {$bx - 0.15}] 0 [expr {$bx + 0.15}] $y
+                    via2 $bx $y
+                }
                 via1 $bx $y
             }
             foreach {net y} $south {
@@ -313,8 +326,8 @@ proc csa_trimdac_draw {} {
         }
 
         # --- north tracks
-        # folda runs 0.5 um short in its buses and long in its riser;
-        # its track is 1 um longer so both nets have the same length.
+        # folda runs 1.5 um short in its three buses and 0.5 um long in its
+        # riser; its track is 1 um longer so both nets have the same length.
         set c1 $wu
         set c3 [expr {($ncol - 2) * $wu}]
         array set north_at $north
@@ -323,7 +336,7 @@ proc csa_trimdac_draw {} {
         set yi $north_at(ib)
         rect m1 [expr {$c1 + $bus(folda) - 0.66}] [expr {$ya - 0.13}] [expr {$c3 + $bus(folda) + 0.66}] [expr {$ya + 0.13}]
         rect m1 [expr {$c1 + $bus(foldb) - 0.16}] [expr {$yb - 0.13}] [expr {$c3 + $bus(foldb) + 0.16}] [expr {$yb + 0.13}]
-        rect m1 [expr {$c1 + $bus(ib) - 0.16}] [expr {$yi - 0.13}] [expr {($ncol - 1) * $wu + $we / 2.0 + 1.6}] [expr {$yi + 0.13}]
+        rect m1 [expr {$c1 + $bus(ib) - 0.16}] [expr {$yi - 0.13}] [expr {($ncol - 1) * $wu + $we / 2.0 + 3.1}] [expr {$yi + 0.13}]
 
         # --- p-substrate tap ring
         lassign $pring px1 py1 px2 py2
@@ -339,7 +352,8 @@ proc csa_trimdac_draw {} {
         }
 
         # --- gate line capacitor over the east edge column
-        set cx [expr {($ncol - 1) * $wu + $we / 2.0}]
+        # 1.5 um east of the column's centre, clear of the fold buses' met3 (capm.11)
+        set cx [expr {($ncol - 1) * $wu + $we / 2.0 + 1.5}]
         dev cgate sky130_fd_pr__cap_mim_m3_1 $cx 68.5 w 16 l 16
         # top plate: met4 out, landing 1.4 um clear of the capacitor
         rect m4 [expr {$cx - 0.4}] 76.0 [expr {$cx + 0.4}] 78.45
