@@ -50,12 +50,13 @@ namespace eval csa_trimdac {
     variable oy 16.9
 
     # Active units, top row first: 4 3 2 1 0 bits, O offset unit (xu31),
-    # R reference, D dummy. Point-symmetric about the centre unit, which is
-    # a reference unit.
+    # R reference, D dummy. Bits 1 to 4 and 16 reference units are
+    # point-symmetric about the centre unit, which is bit 0; the other three
+    # reference units stand round it with their centroid on it.
     variable map {
-        3R4 R4R 4R3 R24 14R 3R4 43R R42 DDD
-        0RO
-        DDD 24R R34 4R3 R41 4R2 4R3 R4R 4R3
+        3D4 R4R 4R3 R24 14R 3R4 43R R42 ROD
+        D0R
+        DRD 24R R34 4R3 R41 42R 3R4 R4R 4D3
     }
 }
 
@@ -224,12 +225,38 @@ proc csa_trimdac::edge {} {
 }
 
 # ---------------------------------------------------------------------------
+# centroids of the map, printed into the log
+# ---------------------------------------------------------------------------
+proc csa_trimdac::centroids {} {
+    variable map
+    variable wu
+    variable hu
+    set n [llength $map]
+    set m [string length [lindex $map 0]]
+    foreach t {4 3 2 1 0 R O} {
+        lassign {0 0 0} k sx sy
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $m} {incr j} {
+                if {[string index [lindex $map $i] $j] ne $t} continue
+                incr k
+                set sx [expr {$sx + ($j - ($m - 1) / 2.0) * $wu}]
+                set sy [expr {$sy + (($n - 1) / 2.0 - $i) * $hu}]
+            }
+        }
+        set name [expr {$t eq "R" ? "reference" : ($t eq "O" ? "offset unit" : "bit $t")}]
+        puts [format "csa_trimdac: centroid of %-11s x %+8.3f um, y %+8.3f um from the array centre (%2d units)" \
+                  $name [expr {$sx / $k}] [expr {$sy / $k}] $k]
+    }
+}
+
+# ---------------------------------------------------------------------------
 # the DAC
 # ---------------------------------------------------------------------------
 proc csa_trimdac_draw {} {
     namespace eval csa_trimdac {
         unit
         edge
+        centroids
         load csa_trimdac
 
         # --- unit array
