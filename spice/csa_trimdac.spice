@@ -42,6 +42,15 @@ xinvn3  trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xinvp4  trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvn4  trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* antenna diodes
+* Each trim pin's line reaches the select gates of its bit's units across the
+* array; a kit diode on the line, beside its inverter, lets it discharge.
+xdant0  vss trim0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8  $ 0.45 x 0.45 um, the kit's smallest
+xdant1  vss trim1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant2  vss trim2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant3  vss trim3 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant4  vss trim4 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+
 * reference
 * The sink at ib draws its current from N replicas of the unit, each
 * diode-connected through its own a switch, so the gate line is ib itself
