@@ -427,6 +427,11 @@ proc csa_trimdac_draw {} {
             via1 [expr {$x + 1.3}] $yt
             rect m1 [expr {$x + 1.14}] [expr {$yt - 0.13}] [expr {$c3 + $bus(trim$k) + 0.16}] [expr {$yt + 0.13}]
             pin trim$k [expr {$x + 1.3}] -16.6
+            # antenna diode on the pin's riser
+            set xd [expr {$x + 3.2}]
+            dev dant$k sky130_fd_pr__diode_pw2nd_05v5 $xd $yn w 0.45 l 0.45
+            via1 $xd $yn
+            rect m2 [expr {$x + 1.17}] [expr {$yn - 0.13}] [expr {$xd + 0.13}] [expr {$yn + 0.13}]
             # trimb: drains, track
             set yt $south_at(trimb$k)
             via1 [expr {$x - 0.22}] $yn
