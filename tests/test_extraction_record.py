@@ -30,18 +30,20 @@ def stand_in(folder, values, core):
 
 
 SCHEMATIC_CORE = "* cells\n.subckt csa_core inp inn out\n.ends csa_core\n"
-EXTRACTED_CORE = "* cells\n* csa_core, extracted by Magic\n.subckt csa_core inp inn out\n.ends csa_core\n"
+BARE_CORE = "* cells\n* csa_core, extracted by Magic\n.subckt csa_core inp inn out\n.ends csa_core\n"
+CORE = CASES / "extraction_core.spice"
+EXTRACTED_CORE = "* cells\n" + CORE.read_text()
 
 
 def run_main(tmp_path, schematic="records_extraction_schematic.csv", extracted="records_extraction_extracted.csv",
-             schematic_core=SCHEMATIC_CORE, extracted_core=EXTRACTED_CORE):
+             schematic_core=SCHEMATIC_CORE, extracted_core=EXTRACTED_CORE, core=CORE):
     out = tmp_path / "extraction.md"
     before = stand_in(tmp_path / "before", schematic, schematic_core)
     after = stand_in(tmp_path / "after", extracted, extracted_core)
     code = extraction.main(["--config", CONFIG, "--schematic", str(before),
                             "--extracted", str(after), "--schematic-command", "run s",
                             "--extracted-command", "run e", "--date", "2026-12-25", "--commit", "0123abcd",
-                            "--out", str(out)])
+                            "--core", str(core), "--out", str(out)])
     return code, out
 
 
@@ -121,4 +123,67 @@ def test_missing_values_fail(tmp_path):
 
 def test_garbled_values_fail(tmp_path):
     code, _ = run_main(tmp_path, extracted="records_values_word.csv")
+    assert code == 1
+
+
+# ------------------------------------------------------------------------------
+# fold lanes
+# ------------------------------------------------------------------------------
+
+def figures(name="extraction_core.spice"):
+    path = CASES / name
+    return extraction.folds(extraction.capacitors(path.read_text(), path), path)
+
+
+def test_fold_figures_known_answer():
+    found = figures()
+    # trim nets on either side of a line; xdac_trimmer, the MIM device and the bias cell's capacitor left out
+    assert found["folda"] == (pytest.approx(3.5), pytest.approx(16.5))
+    assert found["foldb"] == (pytest.approx(0.5), pytest.approx(9.5))
+
+
+def test_values_with_and_without_suffix():
+    assert extraction.farads("2.5f", "x") == pytest.approx(2.5e-15)
+    assert extraction.farads("1.5e-16", "x") == pytest.approx(1.5e-16)
+    assert extraction.farads("3p", "x") == pytest.approx(3e-12)
+    assert extraction.farads("2meg", "x") == pytest.approx(2e6)
+
+
+def test_page_prints_fold_figures(tmp_path, capsys):
+    code, out = run_main(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    assert "| folda | 3.50 fF | 16.5 fF |" in text
+    assert "| foldb | 0.50 fF | 9.5 fF |" in text
+    assert "| both; foldb - folda | 4.00 fF | -7.0 fF |" in text
+    assert "folda 3.50 fF, foldb 0.50 fF (4.00 fF in all)" in capsys.readouterr().out
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    garbled = CASES / "extraction_core_garbled.spice"
+    code, out = run_main(tmp_path, extracted_core="* cells\n" + garbled.read_text(), core=garbled)
+    assert code == 1
+    assert not out.exists()
+
+
+def test_unnamed_folds_fail(tmp_path):
+    unnamed = CASES / "extraction_core_unnamed.spice"
+    code, _ = run_main(tmp_path, extracted_core="* cells\n" + unnamed.read_text(), core=unnamed)
+    assert code == 1
+
+
+def test_missing_core_fails(tmp_path):
+    code, _ = run_main(tmp_path, core=tmp_path / "none.spice")
+    assert code == 1
+
+
+def test_core_without_the_subcircuit_fails(tmp_path):
+    core = tmp_path / "bias.spice"
+    core.write_text(".subckt csa_bias folda trim0\nC0 folda trim0 1f\n.ends csa_bias\n")
+    code, _ = run_main(tmp_path, core=core)
+    assert code == 1
+
+
+def test_core_other_than_the_simulated_one_fails(tmp_path):
+    code, _ = run_main(tmp_path, extracted_core=BARE_CORE)
     assert code == 1
