@@ -172,6 +172,13 @@ def test_dac_steps_and_ranges(tmp_path, weights):
     assert figures["dac_mid_uv"] == pytest.approx(level[16], abs=0.01)
 
 
+@pytest.mark.parametrize("mid_uv", [-250.0, 250.0])
+def test_dac_mid_code_offset_keeps_its_sign(tmp_path, mid_uv):
+    # the offset at code 16 is k_dac0 + k_w4 = k_dac0 + 9600 uV, judged on both sides of zero
+    figures = run_deck("dac", "bench_amp.spice", tmp_path, k_dac0=f"{(mid_uv - 9600) * 1e-6:.6g}")
+    assert figures["dac_mid_uv"] == pytest.approx(mid_uv, abs=0.01)
+
+
 def test_dac_non_monotonic(tmp_path):
     # bit 1 under bit 0: code 1 to 2 falls by 50 uV
     figures = run_deck("dac", "bench_amp.spice", tmp_path, k_w0="700u", k_w1="650u")
@@ -311,6 +318,83 @@ def test_loop_dead_bias_fails_its_rows(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# openloop.sp: open-loop gain at three output levels, beta measured
+# ------------------------------------------------------------------------------
+
+OPENLOOP = {"k_gm1": 1e-3, "k_r1": 1e6, "k_c1": 159.15494e-12, "k_gm2": 1e-3, "k_r2": 20e3, "k_ro": 50e3,
+            "k_rl": 50e3}
+
+
+def open_loop_gain(f, s, k_tilt=0.0, k_bow=0.0, k_c1=OPENLOOP["k_c1"], k_gm1=OPENLOOP["k_gm1"]):
+    """A of the stand-in at f, at shunt level s (-1, 0, +1 for -25, 0, +25 mV)."""
+    p = OPENLOOP
+    w = 2j * np.pi * f
+    gm = k_gm1 * (1 + k_tilt * s - k_bow * s**2)
+    z = 1 / (1 / p["k_rl"] + w * 10e-12)
+    return gm * p["k_r1"] / (1 + w * p["k_r1"] * k_c1) * p["k_gm2"] * p["k_r2"] * z / (p["k_ro"] + z)
+
+
+def out_level(s, beta, k_tilt=0.0, k_bow=0.0):
+    """The stand-in's DC out: ref + 20 vd held by a loop gain A beta, out = A beta (0.9 + 20 vd) / (1 + A beta)."""
+    loop = open_loop_gain(0, s, k_tilt, k_bow).real * beta
+    return loop * (0.9 + 0.5 * s) / (1 + loop)
+
+
+@pytest.mark.parametrize("k_beta", [1 / 21, 1 / 31])
+@pytest.mark.parametrize("pole_hz", [1e3, 10.0])
+def test_openloop_gain_and_beta(tmp_path, k_beta, pole_hz):
+    # 80 dB at DC with the load; a pole at 10 Hz reads 3.01 dB down, so the reading is at 10 Hz
+    c1 = 1 / (2 * math.pi * OPENLOOP["k_r1"] * pole_hz)
+    figures = run_deck("openloop", "bench_openloop.spice", tmp_path, k_beta=f"{k_beta:.9g}", k_c1=f"{c1:.9g}")
+    expected = 20 * math.log10(abs(open_loop_gain(10, 0, k_c1=c1)))
+    assert figures["aol_mid_db"] == pytest.approx(expected, abs=0.002)
+    assert figures["aol_low_db"] == pytest.approx(expected, abs=0.002)
+    assert figures["aol_high_db"] == pytest.approx(expected, abs=0.002)
+    assert figures["aol_ends_db"] == pytest.approx(expected, abs=0.002)
+    assert figures["beta_mid"] == pytest.approx(k_beta, rel=1e-6)
+    for name, s in (("out_low_v", -1), ("out_mid_v", 0), ("out_high_v", 1)):
+        assert figures[name] == pytest.approx(out_level(s, k_beta), abs=1e-6), name
+    assert figures["idd_op_ua"] == pytest.approx(100, rel=1e-3)
+
+
+@pytest.mark.parametrize("k_tilt", [0.2, -0.2])
+def test_openloop_ends_both_orders(tmp_path, k_tilt):
+    # gm 1 - k_tilt - 0.3 at out = 0.4 V, 1 at 0.9 V, 1 + k_tilt - 0.3 at 1.4 V: 0.5 and 0.9, in both orders
+    figures = run_deck("openloop", "bench_openloop.spice", tmp_path, k_tilt=k_tilt, k_bow=0.3)
+    low, mid, high = (20 * math.log10(abs(open_loop_gain(10, s, k_tilt, 0.3))) for s in (-1, 0, 1))
+    assert figures["aol_mid_db"] == pytest.approx(mid, abs=0.002)
+    assert figures["aol_low_db"] == pytest.approx(low, abs=0.002)
+    assert figures["aol_high_db"] == pytest.approx(high, abs=0.002)
+    assert figures["aol_ends_db"] == pytest.approx(min(low, high), abs=0.002)
+    assert abs(low - high) > 5
+
+
+@pytest.mark.parametrize("k_gm1, k_beta", [(-1e-3, 1 / 31), (1e-3, -1 / 31), (-1e-3, -1 / 31)])
+def test_openloop_wrong_sign_fails_its_rows(tmp_path, k_gm1, k_beta):
+    # inputs swapped, feedback to the other input, and both: out still sits at its levels, but T or beta is negative
+    figures = run_deck("openloop", "bench_openloop.spice", tmp_path, k_gm1=k_gm1, k_beta=f"{k_beta:.9g}")
+    assert figures["out_mid_v"] == pytest.approx(0.9, abs=0.01)
+    assert (figures["aol_mid_db"], figures["aol_low_db"], figures["aol_high_db"], figures["aol_ends_db"]) == (0, 0, 0, 0)
+
+
+@pytest.mark.parametrize("k_shift, counts", [(40e-3, True), (-40e-3, True), (60e-3, False), (-60e-3, False)])
+def test_openloop_out_level_band(tmp_path, k_shift, counts):
+    # out moved by k_shift at every level: within 50 mV the gain still reads, beyond it the rows fail
+    figures = run_deck("openloop", "bench_openloop.spice", tmp_path, k_shift=k_shift)
+    assert figures["out_mid_v"] == pytest.approx(0.9 + k_shift, abs=0.005)
+    if counts:
+        assert figures["aol_mid_db"] == pytest.approx(20 * math.log10(abs(open_loop_gain(10, 0))), abs=0.002)
+    else:
+        assert (figures["aol_mid_db"], figures["aol_ends_db"]) == (0, 0)
+
+
+def test_openloop_dead_bias_fails_its_rows(tmp_path):
+    figures = run_deck("openloop", "bench_openloop.spice", tmp_path, k_bias="1.8meg")
+    assert figures["idd_op_ua"] == pytest.approx(1, rel=1e-3)
+    assert (figures["aol_mid_db"], figures["aol_ends_db"]) == (0, 0)
+
+
+# ------------------------------------------------------------------------------
 # noise.sp: worst of three codes, dead bias
 # ------------------------------------------------------------------------------
 
@@ -333,13 +417,14 @@ def test_noise_dead_bias_fails_its_row(tmp_path):
 # garbled and missing inputs fail
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["ac", "psrr", "gain", "network", "dac", "step", "startup", "loop", "noise"])
+@pytest.mark.parametrize("bench", ["ac", "psrr", "gain", "network", "dac", "step", "startup", "loop", "noise",
+                                   "openloop"])
 def test_missing_standin_fails(tmp_path, bench):
     with pytest.raises(DeckError):
         run_deck(bench, "bench_absent.spice", tmp_path)
 
 
-@pytest.mark.parametrize("bench", ["ac", "psrr", "gain", "dac", "loop"])
+@pytest.mark.parametrize("bench", ["ac", "psrr", "gain", "dac", "loop", "openloop"])
 def test_garbled_standin_fails(tmp_path, bench):
     with pytest.raises(DeckError):
         run_deck(bench, "bench_garbled.spice", tmp_path)
