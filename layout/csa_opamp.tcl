@@ -19,10 +19,13 @@ proc opamp::r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# square via centred on x y
-proc opamp::v {layer x y s} {
-    set h [expr {$s / 2.0}]
-    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# square via centred on x y; vr a w x h one, which Magic cuts as an array
+proc opamp::v {layer x y s} { vr $layer $x $y $s $s }
+
+proc opamp::vr {layer x y w h} {
+    set a [expr {$w / 2.0}]
+    set b [expr {$h / 2.0}]
+    r $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
 }
 
 # kit device, its origin put at x y. gencell places a cell by its corner,
@@ -62,9 +65,10 @@ proc opamp::uniq {l} {
     return $o
 }
 
-# A group: units in sub-rows (south first) inside one ring.
+# A group: units in sub-rows (south first) inside one ring, its tracks
+# led out to the bundle on side e or w.
 # unit: name type w l nf {strip nets} {gate nets}
-proc opamp::group {gname rnet x0 yr0 subrows} {
+proc opamp::group {side rnet x0 yr0 subrows} {
     variable trk
     variable ring
     variable tpitch
@@ -163,18 +167,62 @@ proc opamp::group {gname rnet x0 yr0 subrows} {
                 v via1 $xx $y 0.32
             }
         }
-        lappend trk [list $n $y [expr {$xl - 0.3}] [expr {$xr + 0.3}] $gname]
+        lappend trk [list $n $y [expr {$xl - 0.3}] [expr {$xr + 0.3}] $side 0.32]
     }
-    lappend ring [list $gname $xl $yr0 $xr $yr1]
+    lappend ring [list $side $xl $yr0 $xr $yr1]
     return $yr1
 }
 
-# MIM: plate bottom, top plate west and east
-proc opamp::mim {name cx cy w l} {
-    place $name c $cx $cy w $w l $l
-    set yb [expr {$cy - $l / 2.0 - 0.2}]
-    return [list $yb [expr {$cx - $w / 2.0 - 0.73}] [expr {$cx + $w / 2.0 - 0.925}]]
+# width of one sub-row of units, as group draws it
+proc opamp::rowwidth {units} {
+    set x 0.0
+    foreach u $units {
+        lassign $u - - - l nf
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.6}]
+    }
+    return [expr {$x - 0.6}]
 }
+
+# MIM, bottom plate's lower-left at xb yg + 1.5, above the gap at yg; the
+# plate nearer the bundle (side) steps down to the upper stub, the other to
+# the lower one. Each hop is a two-by-two via array. The kit's generator
+# stops at 30 um unless its limit is raised; neither the rules nor the
+# model bound the plate.
+proc opamp::cap {name s top bot xb yg side} {
+    variable trk
+    set cx [expr {$xb + $s / 2.0 + 0.93}]
+    set yb [expr {$yg + 1.5}]
+    place $name c $cx [expr {$yb + $s / 2.0 + 0.2}] w $s l $s wmax $s lmax $s
+    set xe [expr {$cx + $s / 2.0 + 0.93}]
+    set t0 [expr {$cx - $s / 2.0 - 0.535}]
+    set t1 [expr {$cx + $s / 2.0 - 0.925}]
+    set ytp [expr {$yb + 0.395}]
+    if {$side eq "e"} {
+        set xbt [expr {$xe - 1.0}]
+        set xtt [expr {$t0 + 1.1}]
+    } else {
+        set xbt [expr {$xb + 1.0}]
+        set xtt [expr {$t1 - 1.1}]
+    }
+    set yhi [expr {$yg + 0.6}]
+    set ylo [expr {$yg - 0.6}]
+    # bottom plate: met3 tab, via2 array
+    r met3 [expr {$xbt - 0.6}] [expr {$yhi - 0.4}] [expr {$xbt + 0.6}] $yb
+    v via2 $xbt $yhi 0.8
+    # top plate: met4 tab, via3 and via2 arrays on a met3 pad
+    r met4 [expr {$xtt - 0.6}] [expr {$ylo - 0.6}] [expr {$xtt + 0.6}] $ytp
+    v via3 $xtt $ylo 0.8
+    v met3 $xtt $ylo 1.2
+    v via2 $xtt $ylo 0.8
+    foreach {n x y} [list $bot $xbt $yhi $top $xtt $ylo] {
+        r met2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        lappend trk [list $n $y [expr {$x - 0.4}] [expr {$x + 0.4}] $side 0.8]
+    }
+    return [expr {$yb + $s + 0.4}]
+}
+
+# gap centre between two rings stacked on one side
+proc opamp::gap {ya yb} { return [expr {($ya + $yb) / 2.0}] }
 
 proc opamp::draw {} {
     variable trk
@@ -187,158 +235,161 @@ proc opamp::draw {} {
     cellname create csa_opamp
     load csa_opamp
 
-    set west {tail vbn vb8 vcn ib inn inp vdd vss}
-    set east {folda foldb ya x pa pb out}
-    # rows, south to north, placed so that the pins sit on x = 0 and y = 0
-    set x0 [expr {3.0 + 1.2 * [llength $west]}]
-    set y [group nbias vss $x0 3.0 {{
-        {xmnb  n 1.5  9  1 {vbn vss} {vbn}}
-        {xmnc  n 1.25 10 1 {vcn vss} {vcn}}
-        {xm8   n 3.5  1  4 {vss out vss out vss} {vb8 vb8 vb8 vb8}}
-        {xmn8d n 2    1  1 {vb8 vss} {vb8}}
-    }}]
-    set y [group sink vss $x0 [expr {$y + 2.5}] {{
-        {xm3   n 2.25 9  4 {folda vss foldb vss folda} {vbn vbn vbn vbn}}
-    }}]
+    # bundle columns: e takes the west (n-device) stack's tracks from the
+    # west, w the east stack's from the east; a net on both sides has a
+    # column in each, joined by a link under the bundle
+    set half(e) {vss vbn vb8 vcn ib out tail ya x folda foldb vdd}
+    set half(w) {folda foldb ya x tail inp inn vdd}
+    set links {ya x tail folda foldb}
+    set supply {vdd vss}
+
+    # rows start above the links and the south pins
+    set y0 9.0
+    set gp 2.5
+
+    # west stack, east-aligned on the fold sinks
+    # fold sinks: units ABBA, a dummy unit at each end
+    set m3 {{xm3d1 n 9 18 1 {vss vss} {vss}}
+            {xm3a1 n 9 18 1 {vss folda} {vbn}} {xm3b1 n 9 18 1 {vss foldb} {vbn}}
+            {xm3b2 n 9 18 1 {foldb vss} {vbn}} {xm3a2 n 9 18 1 {folda vss} {vbn}}
+            {xm3d2 n 9 18 1 {vss vss} {vss}}}
+    set xw0 1.5
+    set ys1 [group e vss $xw0 $y0 [list $m3]]
+    set xe [expr {$xw0 + [rowwidth $m3]}]
+    # cascodes, units ABBA with end dummies, beside the local n biases
     set a {folda ya folda ya folda}
     set b {foldb x foldb x foldb}
     set g4 {vcn vcn vcn vcn}
-    # cascodes: units ABBA, a dummy unit at each end
-    set y [group casc vss $x0 [expr {$y + 2.5}] [list [list \
-        {xm4d1 n 8 1 1 {vss vss} {vss}} \
+    set r2 [list {xm4d1 n 8 1 1 {vss vss} {vss}} \
         [list xm4a1 n 8 1 4 $a $g4] [list xm4b1 n 8 1 4 $b $g4] \
         [list xm4b2 n 8 1 4 $b $g4] [list xm4a2 n 8 1 4 $a $g4] \
-        {xm4d2 n 8 1 1 {vss vss} {vss}}]]]
-    # input pair: ABBA over BAAB, a dummy finger at each end
-    set y [group pair tail $x0 [expr {$y + 2.5}] {
-        {{xm1r1 p 10 1 10 {tail tail foldb tail folda tail folda tail foldb tail tail}
-                          {tail inp inp inn inn inn inn inp inp tail}}}
-        {{xm1r2 p 10 1 10 {tail tail folda tail foldb tail foldb tail folda tail tail}
-                          {tail inn inn inp inp inp inp inn inn tail}}}
-    }]
-    # tail and local bias mirrors share ib; dummy finger at each end
-    set y [group bias vdd $x0 [expr {$y + 2.5}] {{
-        {xmb p 2 1 18 {vdd vdd tail vdd tail vdd ib vdd vbn vdd tail vdd tail vdd vb8 vdd vcn vdd vdd}
-                      {vdd ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
-    }}]
-    # load: M6 units ABBAABBA and M5 ABBA, each with end dummies; M7
-    set a {ya pa ya pa ya}
-    set b {x pb x pb x}
-    set g6 {ya ya ya ya}
-    set m6 [list {xm6d1 pl 14 0.5 1 {vdd vdd} {vdd}}]
-    foreach {nm s} {a1 a b1 b b2 b a2 a a3 a b3 b b4 b a4 a} {
-        lappend m6 [list xm6$nm pl 14 0.5 4 [set $s] $g6]
+        {xm4d2 n 8 1 1 {vss vss} {vss}} \
+        {xmnb  n 7   18 1 {vbn vss} {vbn}} \
+        {xmnc  n 1.9 10 1 {vcn vss} {vcn}} \
+        {xm8   n 3.5 1  4 {vss out vss out vss} {vb8 vb8 vb8 vb8}} \
+        {xmn8d n 2   1  1 {vb8 vss} {vb8}}]
+    set y2 [expr {$ys1 + $gp}]
+    set ys2 [group e vss [expr {$xe - [rowwidth $r2]}] $y2 [list $r2]]
+    # tail and local bias mirrors share ib, a dummy finger at each end; M7
+    set r3 {{xmb p 2 1 18 {vdd vdd tail vdd tail vdd ib vdd vbn vdd tail vdd tail vdd vb8 vdd vcn vdd vdd}
+                          {vdd ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
+            {xm7 pl 17.6 1 10 {vdd out vdd out vdd out vdd out vdd out vdd} {x x x x x x x x x x}}}
+    set y3 [expr {$ys2 + $gp}]
+    set ys3 [group e vdd [expr {$xe - [rowwidth $r3]}] $y3 [list $r3]]
+    # Cc west of the cascodes over the first gap, Cn west of M7 over the next
+    cap xcc 33 foldb out [expr {$xw0 - 0.5}] [gap $ys1 $y2] e
+    cap xcn 22 vcn vss [expr {$xw0 + 36.5}] [gap $ys2 $y3] e
+
+    # bundle
+    set x [expr {$xe + 1.0 + 0.3 + 1.0}]
+    foreach s {e w} {
+        foreach n $half($s) {
+            set wc [expr {[lsearch $supply $n] >= 0 ? 2.0 : 0.4}]
+            dict set cols $s $n [expr {$x + $wc / 2.0}]
+            dict set cwid $s $n $wc
+            set x [expr {$x + $wc + 0.4}]
+        }
+        set x [expr {$x + 1.2}]
     }
-    lappend m6 {xm6d2 pl 14 0.5 1 {vdd vdd} {vdd}}
-    set y [group load vdd $x0 [expr {$y + 2.5}] [list $m6 {
-        {xm5 pl 16 2 10 {vdd vdd pa vdd pb vdd pb vdd pa vdd vdd}
+    set xe0 [expr {$x + 0.3 - 1.2 + 1.0}]
+
+    # east stack, west-aligned: mirror load, units ABBA with a dummy finger
+    # at each end; input pair ABBA over BAAB, a dummy finger at each end
+    set yp1 [group w vdd [expr {$xe0 + 1.0}] $y0 {{
+        {xm5 pl 16 8 10 {vdd vdd ya vdd x vdd x vdd ya vdd vdd}
                         {vdd ya ya ya ya ya ya ya ya vdd}}
-        {xm7 pl 16 1 10 {vdd out vdd out vdd out vdd out vdd out vdd}
-                        {x x x x x x x x x x}}
-    }]]
-
-    # columns
-    set xw 1e9
-    set xe -1e9
-    foreach rg $ring {
-        lassign $rg - xl - xr -
-        if {$xl < $xw} { set xw $xl }
-        if {$xr > $xe} { set xe $xr }
+    }}]
+    set yp2 [expr {$yp1 + $gp}]
+    group w tail [expr {$xe0 + 1.0}] $yp2 {
+        {{xm1r1 p 15 1.5 10 {tail tail foldb tail folda tail folda tail foldb tail tail}
+                            {tail inp inp inn inn inn inn inp inp tail}}}
+        {{xm1r2 p 15 1.5 10 {tail tail folda tail foldb tail foldb tail folda tail tail}
+                            {tail inn inn inp inp inp inp inn inn tail}}}
     }
-    set cx {}
-    set i 0
-    foreach n $west { dict set cx $n [expr {$xw - 1.5 - $i * 1.2}]; incr i }
-    set i 0
-    foreach n $east { dict set cx $n [expr {$xe + 1.5 + $i * 1.2}]; incr i }
-    set xpin [expr {$xw - 1.5 - [llength $west] * 1.2 - 0.5}]
-    set ypin 0.0
+    set xpr [lindex $ring end 3]
+    # Cx east of the pair over the gap above the load
+    cap xcx 10 x vdd [expr {$xpr + 2.5}] [gap $yp1 $yp2] w
 
-    # column spans
-    foreach n [dict keys $cx] { set ylo($n) 1e9; set yhi($n) -1e9 }
+    # tracks and stubs to their columns
+    foreach n [concat $half(e) $half(w)] { set ylo($n) 1e9; set yhi($n) -1e9 }
+    foreach s {e w} { foreach n $half($s) { set lo($s,$n) 1e9; set hi($s,$n) -1e9 } }
     foreach t $trk {
-        lassign $t n y x1 x2
-        set c [dict get $cx $n]
-        if {$y < $ylo($n)} { set ylo($n) $y }
-        if {$y > $yhi($n)} { set yhi($n) $y }
-        if {$c < $x1} {
-            r met2 [expr {$c - 0.2}] [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+        lassign $t n y x1 x2 s w
+        set c [dict get $cols $s $n]
+        set wc [dict get $cwid $s $n]
+        set h [expr {$w / 2.0}]
+        if {$s eq "e"} {
+            r met2 $x2 [expr {$y - $h}] [expr {$c + $wc / 2.0}] [expr {$y + $h}]
         } else {
-            r met2 $x2 [expr {$y - 0.16}] [expr {$c + 0.2}] [expr {$y + 0.16}]
+            r met2 [expr {$c - $wc / 2.0}] [expr {$y - $h}] $x1 [expr {$y + $h}]
         }
-        v via1 $c $y 0.32
+        vr via1 $c $y [expr {max(0.32, $wc - 0.4)}] [expr {max(0.32, $w)}]
+        set lo($s,$n) [expr {min($lo($s,$n), $y)}]
+        set hi($s,$n) [expr {max($hi($s,$n), $y)}]
     }
 
-    # capacitors stacked east; each straddles a gap between rings, where
-    # its two met2 stubs cross from the columns
-    set gaps {}
-    foreach rg [lrange $ring 0 end-1] { lappend gaps [expr {[lindex $rg 4] + 1.25}] }
-    set xcap [expr {[dict get $cx [lindex $east end]] + 3.7}]
-    set ycap 3.0
-    foreach {nm w top bot} {xcn 22 vcn vss xcc 29 foldb out xcx 15.8 x vdd} {
-        set h [expr {$w + 0.4}]
-        foreach yg $gaps { if {$yg >= $ycap + 2.2} break }
-        if {$yg > $ycap + $h - 2.2} { set ycap [expr {$yg + 2.2 - $h}] }
-        set ccx [expr {$xcap + $w / 2.0 + 0.93}]
-        lassign [mim $nm $ccx [expr {$ycap + $h / 2.0}] $w $w] yb m4l m4r
-        set ycap [expr {$ycap + $h + 2.0}]
-        foreach {net y} [list $top [expr {$yg + 0.6}] $bot [expr {$yg - 0.6}]] {
-            if {$net eq $top} {
-                # top plate on a met4 tab, down to a via pad clear of the bottom plate
-                r met4 [expr {$xcap - 3.0}] [expr {$y - 0.4}] [expr {$m4l + 1.0}] [expr {$y + 0.4}]
-                set tx [expr {$xcap - 2.6}]
-                v via3 $tx $y 0.4
-                v met3 $tx $y 0.8
-            } else {
-                # bottom plate tab on met3
-                r met3 [expr {$xcap - 1.6}] [expr {$y - 0.4}] [expr {$xcap + 0.3}] [expr {$y + 0.4}]
-                set tx [expr {$xcap - 1.2}]
-            }
-            v via2 $tx $y 0.4
-            v met2 $tx $y 0.6
-            set c [dict get $cx $net]
-            r met2 $c [expr {$y - 0.16}] $tx [expr {$y + 0.16}]
-            v via1 $c $y 0.32
-            if {$y > $yhi($net)} { set yhi($net) $y }
-            if {$y < $ylo($net)} { set ylo($net) $y }
+    # links under the bundle, vdd last as a 2 um strap
+    set yl 2.8
+    foreach n [concat $links vdd] {
+        set w [expr {$n eq "vdd" ? 2.0 : 0.32}]
+        if {$n eq "vdd"} { set yl [expr {$yl - 0.16 + 0.4 + 1.0}] }
+        set ce [dict get $cols e $n]
+        set cw [dict get $cols w $n]
+        r met2 [expr {$ce - [dict get $cwid e $n] / 2.0}] [expr {$yl - $w / 2.0}] \
+               [expr {$cw + [dict get $cwid w $n] / 2.0}] [expr {$yl + $w / 2.0}]
+        foreach s {e w} c [list $ce $cw] {
+            vr via1 $c $yl [expr {max(0.32, [dict get $cwid $s $n] - 0.4)}] [expr {max(0.32, $w - 0.4)}]
+            set lo($s,$n) [expr {min($lo($s,$n), $yl)}]
+            set hi($s,$n) [expr {max($hi($s,$n), $yl)}]
         }
+        set yl [expr {$yl + 0.7}]
     }
 
-    # south pins
-    foreach n {vss vdd folda foldb} {
-        set c [dict get $cx $n]
-        set ylo($n) [expr {$ypin + 0.4}]
-        v via1 $c $ylo($n) 0.32
-        v via2 $c $ylo($n) 0.4
-        r met3 [expr {$c - 0.4}] $ypin [expr {$c + 0.4}] [expr {$ypin + 0.8}]
-        box [g [expr {$c - 0.4}]]um [g $ypin]um [g [expr {$c + 0.4}]]um [g [expr {$ypin + 0.8}]]um
-        label $n c met3
-        port make
-        set ::pin_at(csa_opamp,$n) [list $c [expr {$ypin + 0.4}]]
-    }
-    dict for {n c} $cx {
-        r met1 [expr {$c - 0.2}] [expr {$ylo($n) - 0.16}] [expr {$c + 0.2}] [expr {$yhi($n) + 0.16}]
-        # inner nets named for probes
-        if {[lsearch {inp inn out folda foldb ib vdd vss} $n] < 0} {
-            set ym [expr {($ylo($n) + $yhi($n)) / 2.0}]
-            box [g [expr {$c - 0.2}]]um [g $ym]um [g [expr {$c + 0.2}]]um [g [expr {$ym + 0.2}]]um
-            label $n c met1
+    # pins: south for the DAC's channel, north for the core's ports; pads
+    # of the supplies 2 um square on via arrays
+    set top -1e9
+    foreach rg $ring { set top [expr {max($top, [lindex $rg 4])}] }
+    set ytop [expr {$top + 1.6}]
+    foreach {n s edge} {folda e s foldb e s vss e s vdd e s inp w n inn w n out e n ib e n vss e n vdd w n} {
+        set c [dict get $cols $s $n]
+        set wc [dict get $cwid $s $n]
+        set h [expr {$wc > 1.0 ? 2.0 : 0.8}]
+        set y [expr {$edge eq "s" ? $h / 2.0 : $ytop - $h / 2.0}]
+        set vw [expr {$wc > 1.0 ? 1.6 : 0.32}]
+        vr via1 $c $y $vw [expr {$wc > 1.0 ? 1.6 : 0.32}]
+        vr via2 $c $y [expr {max(0.4, $vw)}] [expr {max(0.4, $vw)}]
+        r met3 [expr {$c - max(0.2, $wc / 2.0)}] [expr {$y - $h / 2.0}] [expr {$c + max(0.2, $wc / 2.0)}] [expr {$y + $h / 2.0}]
+        set lo($s,$n) [expr {min($lo($s,$n), $y)}]
+        set hi($s,$n) [expr {max($hi($s,$n), $y)}]
+        set key [expr {$edge eq "n" && [lsearch $supply $n] >= 0 ? "${n}_top" : $n}]
+        set ::pin_at(csa_opamp,$key) [list $c $y]
+        if {$key eq $n} {
+            box [g [expr {$c - max(0.2, $wc / 2.0)}]]um [g [expr {$y - $h / 2.0}]]um \
+                [g [expr {$c + max(0.2, $wc / 2.0)}]]um [g [expr {$y + $h / 2.0}]]um
+            label $n c met3
+            port make
         }
     }
 
-    # west pins on one track each
-    foreach {n grp nth} {inp pair 1 inn pair 0 ib bias 0 out nbias 0} {
-        set hits {}
-        foreach t $trk {
-            if {[lindex $t 0] eq $n && [lindex $t 4] eq $grp} { lappend hits $t }
+    # columns; folda and foldb of equal span on each side
+    foreach s {e w} {
+        foreach {a b} {folda foldb} {
+            set lo($s,$a) [set lo($s,$b) [expr {min($lo($s,$a), $lo($s,$b))}]]
+            set hi($s,$a) [set hi($s,$b) [expr {max($hi($s,$a), $hi($s,$b))}]]
         }
-        lassign [lindex $hits $nth] - y x1
-        r met2 $xpin [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-        v via2 [expr {$xpin + 0.4}] $y 0.4
-        r met3 $xpin [expr {$y - 0.4}] [expr {$xpin + 0.8}] [expr {$y + 0.4}]
-        box [g $xpin]um [g [expr {$y - 0.4}]]um [g [expr {$xpin + 0.8}]]um [g [expr {$y + 0.4}]]um
-        label $n c met3
-        port make
-        set ::pin_at(csa_opamp,$n) [list [expr {$xpin + 0.4}] $y]
+        foreach n $half($s) {
+            set c [dict get $cols $s $n]
+            set h [expr {[dict get $cwid $s $n] / 2.0}]
+            r met1 [expr {$c - $h}] [expr {$lo($s,$n) - 0.2}] [expr {$c + $h}] [expr {$hi($s,$n) + 0.2}]
+        }
+    }
+    # inner nets named for probes
+    foreach n {tail vbn vb8 vcn ya x} {
+        set s [expr {[lsearch $half(e) $n] >= 0 ? "e" : "w"}]
+        set c [dict get $cols $s $n]
+        set ym [expr {($lo($s,$n) + $hi($s,$n)) / 2.0}]
+        box [g [expr {$c - 0.2}]]um [g $ym]um [g [expr {$c + 0.2}]]um [g [expr {$ym + 0.2}]]um
+        label $n c met1
     }
     select clear
 }
