@@ -134,20 +134,26 @@ figure from the model).
 
 The core (`csa_opamp` and `csa_trimdac`) is drawn by `layout/csa_core.tcl`, which sources one Magic script a
 block (`layout/csa_opamp.tcl`, `layout/csa_trimdac.tcl`). Every device comes from the kit's generators and
-every wire is painted at computed coordinates, with no router. The core is 233.1 x 246.8 um (57,530 um2 as run D measures it, inside the 250 x 250 um budget),
-the op-amp above the DAC across a 12 um routing channel. `make layout` writes `build/layout/csa_core.gds`
-(never committed), and `make doc/csa_core_layout.png` draws the picture below from it with `doc/layout_png.py`.
+every wire is painted at computed coordinates, with no router. The core is 233.1 x 186.2 um (43,406 um2 as
+`signoff run signoff/csa_core.toml` measures it on commit 8ac6476, inside the 250 x 250 um budget), the op-amp
+(227.0 x 77.5 um) above the DAC across a 9.6 um routing channel. In the op-amp the n-device rows (and the row
+of M7 and the bias mirrors) stand west of one bundle of met1 columns and the mirror and the input pair east of
+it, each row's met2 tracks led into its own half of the bundle; a net used on both sides is linked under the
+bundle. `make layout` writes `build/layout/csa_core.gds` (never committed), and `make doc/csa_core_layout.png`
+draws the picture below from it with `doc/layout_png.py`.
 
 ![The drawn core: the op-amp above, the trim DAC below](doc/csa_core_layout.png)
 
 | block | matching drawn |
 |---|---|
-| input pair | eight 20/1 units of two fingers in two rows, ABBA over BAAB, in one n-well tied to `tail`, dummy fingers at the row ends |
-| fold sinks, cascodes, load | M3 ABBA in one diffusion; M4 units ABBA and M5 ABBA with end dummies; M6 units ABBAABBA with end dummies |
-| fold nodes | `folda` and `foldb` on adjacent met1 columns of equal span, crossing the channel side by side |
+| input pair | eight 30/1.5 units of two 15 um fingers in two rows, ABBA over BAAB, in one n-well tied to `tail`, dummy fingers at the row ends |
+| fold sinks, cascodes, load | M3 as one-finger 9/18 units ABBA with a dummy unit at each end, each unit its own diffusion; M4 units ABBA with end dummies; M5 ABBA, two 16/8 fingers a unit, with a dummy finger at each end |
+| fold nodes | `folda` and `foldb` on adjacent met1 columns of equal span on each side of the bundle, crossing the channel side by side |
 | trim DAC | 32 units and 19 reference units in one 3 x 19 array, point-symmetric, in a ring of dummy units; each unit a stack of three 16 um fingers; the east dummy column is a one-finger edge dummy, the others full units |
-| guard rings | a tap ring round every device row of the op-amp, an n-tap ring round the DAC array and a p-tap ring round the DAC |
-| capacitors | Cc's bottom plate (met3) on `out`, its top plate on `foldb` |
+| guard rings | a tap ring round every device row of the op-amp (p-tap on `vss` round the n rows, n-tap on `vdd` round the mirror and the M7 row, n-tap on `tail` round the pair), an n-tap ring round the DAC array and a p-tap ring round the DAC |
+| capacitors | Cc (33 x 33 um) with its bottom plate (met3) on `out` and its top plate on `foldb`; Cn (22 x 22 um) and Cx (10 x 10 um); each plate reaches its stub through two-by-two via arrays |
+| supplies | `vdd` and `vss` on 2 um met1 columns, a 2 um link and 2 um channel tracks, with via arrays at every hop between them; ring ties and device strips keep one via each |
+| ports | `inp`, `inn`, `out`, `ib_amp`, `vdd` and `vss` on the core's north edge, `trim0`..`trim4` on its south edge, `ib_dac` on its west edge; `layout/csa_core.tcl` stops if a port pad leaves the edge |
 
 ## 5. Tools and commands
 
