@@ -373,8 +373,16 @@ proc csa_trimdac_draw {} {
         set yt 81.9
         foreach {net x y0} [list vss 12 [expr {$py2 + 0.135}] vdd 20 $vn \
                 ib [expr {2 * $wu + 29.2}] $yi folda [expr {2 * $wu + 30.8}] $ya foldb [expr {2 * $wu + 31.8}] $yb] {
-            via1 $x $y0
-            rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yt
+            if {$net in {vdd vss}} {
+                # supply straps 2 um wide, a row of vias at each end
+                foreach dx {-0.75 -0.25 0.25 0.75} { via1 [expr {$x + $dx}] $y0 }
+                rect m2 [expr {$x - 1.0}] [expr {$y0 - 0.16}] [expr {$x + 1.0}] [expr {$yt + 0.3}]
+                foreach dx {-0.75 -0.25 0.25 0.75} { via2 [expr {$x + $dx}] $yt }
+                rect m3 [expr {$x - 1.0}] [expr {$yt - 0.3}] [expr {$x + 1.0}] [expr {$yt + 0.3}]
+            } else {
+                via1 $x $y0
+                rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yt
+            }
             pin $net $x $yt
         }
 
