@@ -29,11 +29,12 @@ extracted core devices 122 against 2 each. The output total went from 1260 to 13
 
 ## Fix
 
-The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 12/16 (six times the gate area),
-and then to 24/16 so that the leg and its cascode keep their room under the DAC's gate line at ss, -40 C,
-1.62 V with low resistors (24/16 gave the same noise as 12/16). At fs_hot_lv, code 0, on
-the schematic with the op-amp of the same change (per-device contributions of `noise v(out) vsp lin 1 10k 10k 1`
-in the noise deck of `signoff sim ... --schematic`), xmo6's share of the input noise fell only from 10.7 to
-8.7 nV/rtHz, less than its area predicts, so more of it is not flicker. It is now the third source after the
-two fold sinks (15.0 and 14.6) and ahead of each input-pair unit (7.5). A filter on ib_dac was not taken: one
-slow enough to help at 10 kHz (tau of 53 us or more) puts start-up at code 0 near 140 us.
+The ib_dac leg's mirror unit xmo6 and the sum diode xmnd1..4 went from 4/8 to 24/16, twelve times the gate
+area, with the width chosen so that the leg and its cascode keep their room under the DAC's gate line at
+ss, -40 C, 1.62 V with low resistors. The noise at code 0 is now 45.0..48.2 nV/rtHz over the five corners with
+the core extracted (README, run C). The per-device contributions at fs_hot_lv, code 0, on the schematic
+(`signoff sim signoff/csa.toml noise --corner fs_hot_lv --schematic` on commit 6604679, its deck rerun with
+`noise v(out) vsp lin 1 10k 10k 1`) put xmo6 third, at 8.8 nV/rtHz input-referred, after the two fold sinks
+(15.0 and 14.6) and ahead of each input-pair unit (7.5 to 7.7); the op-amp, bias and DAC give 34.3 nV/rtHz
+together. A filter on ib_dac was not taken: one slow enough to help at 10 kHz (tau of 53 us or more) puts
+start-up at code 0 near 140 us.
