@@ -48,8 +48,9 @@ ripple on vcn and 0.30 V/V on the folds.
 
 ## Fix
 
-Two changes, simulated first on the schematic (`signoff sim ... --schematic` at the five corners with the
-headroom bench of `signoff/csa_schematic.toml`):
+Two changes, sized first on the schematic in sweeps of `signoff sim ... --schematic` over the five corners
+(those sizing runs were made on uncommitted copies and are not recorded; the figures below the list are from
+the committed tree):
 
 1. The fold sinks at 18/18 (W/L twice that of 4.5/9, with their diode xmnb 7/18 and the cascode diode xmnc
    1.9/10). Vdsat3 falls, the folds and vcn come down, and xmpc keeps 124 mV at fs_hot_lv.
@@ -58,10 +59,11 @@ headroom bench of `signoff/csa_schematic.toml`):
    mirror adds no systematic offset. L = 8 gives the first stage its gain. The mirror pole at ya limits the
    size: 128/8 gave 5 dB more gain and cost 12 degrees of phase margin.
 
-With the bias mirror units on a 0.5/6 cascode diode, every device of the headroom bench keeps 59 mV or more at
-the five corners and at ff, 105 C, 1.62 V with high passives. Loop gain at 100 Hz at fs_hot_lv went from 52 to
-58 dB, PSRR at 1 MHz there from 34.3 dB to 43.8 dB (worst code), gain error from 0.46 % to 0.33 %, all on the
-schematic. The figures with the drawn core are in the README.
+With the bias mirror units on a 0.5/6 cascode diode, every device of the headroom bench keeps 58.8 mV or more
+at the five corners (fs_hot_lv, M7) and 59.3 mV at ff, 105 C, 1.62 V with high passives, on the schematic
+(README, runs E and K). With the core extracted (README, run C) the open-loop gain at fs_hot_lv is 85.3 dB at
+out = 0.9 V and 75.3 dB at the worse end, PSRR at 1 MHz there went from 34.3 to 43.7 dB (code 0, the worst),
+and gain error from 0.46 % to 0.31 %.
 
 The NMOS-mirror first stage of attempt 3 was not taken up again: its mirror pole at the sinks' gates (18/18
 devices, about 3.7 pF on 80 uS) falls near 3 MHz, and its current sources' drains sit at different Vds.
