@@ -13,12 +13,15 @@ with short benches at crossings beyond the locked corners (cases S1 to S5). Each
 its severity, the fix taken into the design or the reason for none, the test or sign-off run that covers the
 case, and that run's result.
 
+After the core was drawn and the model and datasheet had landed, a third reading (cases T1 to T8) took the
+netlists and operating points at the fs skew, the built GDS and its extraction, and the model and documents
+side by side, and a reading of the plan's last steps gave cases P1 to P5. Sections 5 and 6 hold them. The
+change of the first stage's load that they led to departs from the plan, and section 3 lists it as C4.
+
 The severity is *high* where a binding row of the specification would fail, *medium* where a budget or a
 stretch row would, and *low* where only a measurement would mislead.
 
-The results come from the three runs below. Every one of them simulates the schematic (transistors with
-junction areas and estimated wire loads), so no result is from an extracted layout or from the Verilog-A
-model, which is not built yet. Each result ends with the letter of the run that made it.
+The results come from the runs below. Each result ends with the letter of the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +49,28 @@ model, which is not built yet. Each result ends with the letter of the run that 
      - The five locked corners
      - The core drawn, and the op-amp's schematic fingered as the layout draws it
 
-The results of cases S3 and S4 name their own runs, which simulate the drawn core extracted inside the
+   * - F
+     - ``signoff run signoff/csa.toml --only spec -j 8 --out build/records/ci_spec`` (what ``make
+       montecarlo`` and ``make extraction`` run first), 2026-12-25, commit 6604679
+     - The five locked corners, 20 mismatch samples at tt
+     - The redrawn core extracted by Magic inside the schematic bias and network, after the changes of
+       sections 5 and 6
+   * - G
+     - ``signoff run signoff/csa_core.toml``, 2026-12-25, commit 6604679
+     - The five locked corners
+     - The redrawn core: DRC, LVS, extraction, its loop row and the crossed-pair fault
+   * - H
+     - ``signoff run signoff/csa_schematic.toml``, 2026-12-25, commit 6604679
+     - The five locked corners
+     - The schematic of the tree of run F
+   * - K
+     - ``make crossings``, 2026-12-25, commit 6604679 (the record ``doc/records/crossings.md``)
+     - The six crossings of ``records/crossings.toml``
+     - The schematic of the tree of run F
+
+Runs A, T, B and E simulate the schematic (transistors with junction areas and estimated wire loads). Runs F
+and G simulate the drawn core extracted by Magic inside the schematic bias and network; H and K the
+schematic. The results of cases S3 and S4 name their own runs, which simulate the drawn core extracted inside the
 schematic bias and network. The figures of runs A and T have not been taken again on the trees of runs B and E. Run E repeats run B's
 bench on the schematic as drawn. The figures of the whole circuit with the drawn core extracted are in the
 README (its run C), not here.
@@ -227,6 +251,19 @@ circuit, and the cases found there are in section 4. The changes and the runs th
      - ``ib_dac`` is a PTAT part plus a Vgs/R part, both over res_high_po, so the step follows gm1.
      - Rows ``dac_step_min``, ``dac_step_max``, ``dac_range_pos``, ``dac_range_neg``
      - Steps 597 to 625 uV at the four corners of run A (A).
+   * - C4
+     - The self-cascode load's room on the x side is Vsg7 - Vdsat5 - Vdsat6, tied to the low-Vt threshold,
+       which falls by about 155 mV at the fs skew: M6B kept 14 mV at fs_hot_lv (S1, T2).
+     - medium
+     - A simple low-Vt mirror M5A/M5B at 64/8 um. M5B has all of Vsg7 for one Vdsat, and both mirror devices
+       sit near the Vsd of Vsg7, so the mirror's output conductance adds no systematic offset. Its length
+       sets the first stage's gain; its gate area sets the mirror pole at ya, which costs phase margin.
+       Sized by sweeps on the schematic that are not recorded, then run on the committed tree. This change
+       was checked by the runs named here, not by a review of its own.
+     - Rows ``headroom_budget`` (``signoff/csa_schematic.toml``), ``openloop_gain_mid``,
+       ``openloop_gain_ends``, ``offset_untrimmed``, ``phase_margin_margin``
+     - M5B keeps 94 mV at fs_hot_lv; open-loop gain 85.3 dB mid-swing and 75.3 dB at the worse end there;
+       untrimmed offset at code 16 within 93 uV; phase margin 67.6 deg or more (H, F).
 
 4. Cases of the first circuit
 =============================
@@ -338,3 +375,149 @@ crossing that it ran, so none is rated high.
        sign, the referral's 20 halved, ``cross=last`` made the first crossing, a gain point dropped, the
        overshoot halved, the negative range's sign, the noise's worst taken at code 16 alone, the -3 dB
        point's falling edge made rising) made at least one case fail; each was made in the deck, run and undone.
+
+5. Cases of the drawn core, the model and the datasheet
+=======================================================
+
+The third reading found the cases below. Every binding row was met with the extracted core at the five
+corners when it was made; the cases are margins, views and claims. T7 concerns the model and is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - T1
+     - At fs_hot_lv the 4.5/9 fold sinks ran at a Vdsat of 0.67 V, so vcn reached 1.40 V and xmpc, the
+       source of vcn, sat in triode (-28 mV). Its ripple was the main 1 MHz supply path: with an ideal
+       current in its place PSRR rose from 36.0 to 58.0 dB, with a clean bias cell only to 37.3 dB.
+     - medium
+     - Sinks at 18/18 (twice the W/L, four times the area of 9/9, for T3 too), their diode xmnb 7/18, the
+       cascode diode xmnc 1.9/10. The ripple path is corrected in the note "Op-amp load headroom at the
+       fast-PMOS skew".
+     - Bench ``headroom`` (xmpc listed); rows ``headroom_budget``, ``psrr_1mhz_margin``
+     - xmpc keeps 124 mV and the sinks 195 mV at fs_hot_lv (H). PSRR at 1 MHz 43.7 dB or more at codes 0,
+       16 and 31 and every corner, worst at fs_hot_lv, code 0 (F).
+   * - T2
+     - With T1 the self-cascode load still had M5A 46, M6A 7 and M6B 17 mV at fs_hot_lv. Its room on the
+       x side, Vsg7 - Vdsat5 - Vdsat6, hangs on the low-Vt threshold whatever the sizes. M6A is a diode, so
+       Vds - Vdsat is no saturation test for it.
+     - medium
+     - Change C4 of section 3: a simple low-Vt mirror. The NMOS-mirror fold was not taken (its mirror pole
+       at the 18/18 sinks' gates falls near 3 MHz). The bench judges the diode M5A by its own Vds.
+     - Rows ``headroom_budget``, ``openloop_gain_mid``, ``openloop_gain_ends``, ``offset_untrimmed``
+     - M5B 94 mV, M5A 168 mV at fs_hot_lv (H); open-loop gain 85.3 dB at out = 0.9 V and 75.3 dB at the
+       worse end there, 99.4 dB or more at tt; untrimmed offset at code 16 between 8 and 93 uV (F).
+   * - T3
+     - Input noise 59.8 nV/rtHz at fs_hot_lv, code 0, on the schematic: sinks 24.6 each (88 % flicker),
+       input resistors 24.3 each, the pair 19 a side, the DAC's sum device 10.2.
+     - medium
+     - Sinks 18/18 (T1), pair units 30/1.5 (45 um2; 40/2 cost about 5 degrees more of phase margin through
+       the input pole), the DAC's sum diode and its leg unit lengthened to 24/16 (P1). No filter on the
+       DAC's gate line.
+     - Rows ``noise_10k_margin``, ``phase_margin_margin``
+     - 45.0 to 48.2 nV/rtHz over the corners, worst of codes 0, 16 and 31, at ff_hot_lv; phase margin 67.6
+       deg or more, smallest at fs_hot_lv (F). The sinks remain the largest source (note "Input noise rises
+       at the trim end codes").
+   * - T4
+     - The bias's mirror units xmo1 to xmo5 sat in triode at ff_hot, ff_hot_lv and ff, 105 C, 1.62 V with
+       high resistors (-15 to -22 mV), and no bench looked at them.
+     - medium
+     - The cascode bias diode at 0.5/6 in place of 0.5/3; ``benches/gen_headroom.py`` lists xmo1 to xmo6.
+     - Bench ``headroom``; row ``headroom_budget``, and the crossings record
+     - xmo1..xmo5 keep 71 mV or more and xmo6 59.5 mV or more at the five corners (H). At the crossings see
+       run K's record: the ib_dac leg's cascode keeps 38 mV at ss, -40 C, 1.62 V with low resistors, which
+       stays open in ``signoff/pending``.
+   * - T5
+     - The fold lanes ran beside the trim select lanes in every DAC unit: 162 fF from folda and foldb to the
+       trim lines, 0.93 dB of PSRR at fs_hot_lv.
+     - low
+     - The fold buses in met3 over the switch pair's outer diffusions, so no bit unit carries a fold lane
+       in met1 (note "Trim DAC: fold lanes beside the trim select lanes"). The extraction record prints the
+       coupling and each fold's capacitance.
+     - ``make extraction`` (record ``doc/records/extraction.md``); ``tests/test_extraction_record.py``
+     - 10.6 fF in all (6.25 from folda, 4.35 from foldb), the rest from the switch's gate drops (record).
+   * - T6
+     - The DAC map was not point-symmetric in its bits' centroids; M3 had no end dummies; six of twelve ports
+       sat inside the core; supply straps and capacitor plates had single vias; 42 % of the box was empty;
+       the trim pins' metal-to-gate ratio was about 290.
+     - low
+     - Bit 0 at the array's centre and every bit and the reference units centred on it (the script prints the
+       centroids into the Magic log); M3 as 9/18 units ABBA with end dummies; the op-amp's n-rows beside its
+       p-rows; every port on the core's edge (the script stops otherwise); 2 um supply straps with via rows
+       and two-by-two via arrays at the capacitor plates; a kit diode (diode_pw2nd_05v5) on each trim pin.
+     - DRC and LVS of ``signoff/csa_core.toml``; ``make layout``'s log
+     - DRC and LVS clean, core 233.1 x 186.2 um against 233.1 x 246.8 um, crossed-pair fault caught (G).
+       Every bit's centroid at (0, 0) from the array's centre. The op-amp's ring ties keep one via each
+       (``signoff/pending``).
+   * - T7
+     - The model's integrator has no bound, its supply path is fitted at two frequencies and its swing is set.
+     - medium
+     - Not built yet.
+     - 
+     - 
+   * - T8
+     - The ``tool:`` row of ``signoff/pending`` was false (signoff writes 'schematic' because csa_bias and
+       csa_network have no layout, as its closing line says); records ran on trees with uncommitted changes;
+       a circuit test's 3 mV bound lay outside its deck's 2 mV sweep.
+     - low
+     - The row dropped and the datasheet's open item corrected; the records rerun on a committed tree and
+       each names its commit; the polarity test's bound is 1 mV, inside the sweep.
+     - ``tests/test_circuit.py``; the records of ``doc/records/``
+     - The test passes at tt (``make test``, commit 6604679). The records name commit 6604679 with no
+       uncommitted changes.
+
+6. Cases of the plan's last steps
+=================================
+
+A reading of the plan's last three steps against the netlists, by hand, found the cases below. Only P1 bears
+on what is built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - P1
+     - A filter on the DAC's gate line slow enough to help at 10 kHz (tau of 53 us or more) puts start-up at
+       code 0 near 140 us, against the row's 50 us; a shutdown that pulls the line to vdd repeats that slew.
+     - high
+     - The DAC's sum device lengthened in place of a filter (T3); in shutdown the units are to be turned off
+       at their switches, which is not built yet.
+     - Rows ``startup`` and ``startup_margin``
+     - 16.6 us at tt and 19.8 us at ss_cold, the worst of codes 0, 16 and 31 (F).
+   * - P2
+     - A CMRR row gated at 66 dB over 20 samples passes with a probability of 0.70.
+     - medium
+     - Not built yet.
+     - 
+     - 
+   * - P3
+     - A 1 MHz CMRR row at the nominal corners cannot fail.
+     - low
+     - Not built yet.
+     - 
+     - 
+   * - P4
+     - The macro's LVS and gain row would rest on black boxes and estimated wire loads.
+     - medium
+     - Not built yet.
+     - 
+     - 
+   * - P5
+     - Drawing the bias would disarm its faults and start-up holds.
+     - medium
+     - Not built yet.
+     - 
+     - 

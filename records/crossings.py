@@ -255,8 +255,9 @@ def page(rows, corners, cells, left, run):
             figure = "no figure" if cell.value is None else f"{number(cell.value, row)} {row.unit}".strip()
             lines.append(f"| {name} | {row.name} | {figure} | {row.limit_text()} | {cell.condition or '-'} |")
 
-    lines += ["", "Budgets of the plan (`" + "`, `".join(BUDGETS) + "`) gate nothing in sign-off and are held to "
-              "their limits here as the other rows are."]
+    lines += ["", "Budgets of the plan (`" + "`, `".join(BUDGETS) + "`) are held to their limits here as the other "
+              "rows are. In sign-off `headroom_budget` is a binding row of `signoff/csa_schematic.toml` and "
+              "`gain_margin_budget` a stretch row of `signoff/csa.toml`."]
     if left:
         lines.append("Rows bound to fewer corners or to mismatch samples (`" + "`, `".join(left) + "`) are left "
                      "out, because the crossings are not theirs to judge.")
