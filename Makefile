@@ -110,17 +110,17 @@ $(CI_RUN)/spec/values.csv: $(wildcard spice/*.spice benches/*.sp benches/*.inc t
 	  echo "montecarlo: signoff run exited with status $$?; its trim samples are still compared"
 
 # each row's worst figure on the schematic beside the same with the extracted core
-BENCHES = gain network loop ac psrr noise supply step startup dac trim
+BENCHES = gain network loop ac psrr noise supply step startup dac trim openloop
 
 # the core's own extraction, with the schematic's net names, gives the record its fold couplings
 extraction: netlists layout $(CI_RUN)/spec/values.csv
 	@commit=$$($(PYTHON) records/crossings.py --commit-only); \
 	signoff run signoff/csa_core.toml --only lvs,pex || \
 	  echo "extraction: signoff run signoff/csa_core.toml --only lvs,pex exited with status $$?"; \
-	signoff sim signoff/csa.toml $(BENCHES) --schematic -j $(JOBS) --out build/records/schematic || \
+	signoff sim signoff/csa.toml $(BENCHES) model --schematic -j $(JOBS) --out build/records/schematic || \
 	  echo "extraction: signoff sim exited with status $$?; its figures are still compared"; \
 	$(PYTHON) records/extraction.py --schematic build/records/schematic --extracted $(CI_RUN) \
-	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) --schematic" \
+	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) model --schematic" \
 	  --extracted-command "signoff run signoff/csa.toml --only spec" --commit "$$commit" \
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --out doc/records/extraction.md
 

@@ -5,7 +5,8 @@ converter, designed at transistor level on SKY130 (sky130A). A shunt voltage of 
 of 0.4 to 1.4 V centred on a 0.9 V reference, at a gain of 20 V/V, from a 1.62 to 1.98 V supply and over
 -40 to 105 C. The output drives a 10 pF ADC input. Five static pins trim the input offset.
 
-The gain is set by a ratio of res_high_po units around a two-stage op-amp with a PMOS-input folded cascode. The
+The gain is set by a ratio of res_high_po units around a two-stage op-amp with a PMOS-input folded cascode and
+a simple low-Vt mirror load, which keeps its room at the fast-PMOS skew where a cascoded load had none. The
 compensation capacitor returns from the output to the low-impedance source of the NMOS folding cascode under the
 first stage's output (indirect, or cascode, compensation), so the supply has no path through Cc to the output and
 there is no right-half-plane zero. A 5-bit current DAC steers its units into the two folding nodes to cancel the
@@ -25,7 +26,7 @@ OpenROAD flow, a logic fault) therefore do not apply.
                                      +---------------v-----------------+       |
                                      | csa_core                        |       |
                                      |   csa_opamp: PMOS pair, NMOS    |-------+------ out --- 10 pF
-                                     |   fold, PMOS cascode load, lvt  |
+                                     |   fold, low-Vt mirror load, lvt |
                                      |   output stage, Cc out->foldb   |
                trim4..trim0 -------->|   csa_trimdac: 32 units into    |
                                      |   folda / foldb                 |
