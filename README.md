@@ -50,8 +50,8 @@ The top level is the subcircuit `csa` in `spice/csa.spice`. Its pins are listed 
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | ground | |
 
-A rising trim code raises `out`. One code step moves the input-referred offset by 0.57 to 0.64 mV over the
-five corners, and the range is -9.15 to +8.58 mV at ss_cold and wider at the other corners (extracted core, run C
+A rising trim code raises `out`. One code step moves the input-referred offset by 0.59 to 0.66 mV over the
+five corners, and the range is -9.48 to +8.89 mV at ss_cold and wider at the other corners (extracted core, run C
 below).
 
 ## 3. Results
@@ -66,70 +66,84 @@ schematic (`signoff/csa_schematic.toml`). The runs behind the figures below are 
 
 | run | command | netlist |
 |---|---|---|
-| C | `signoff run signoff/csa.toml`, 2026-12-25, commit 2b766f4 | extracted core, schematic bias and network |
-| D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 5f9ef8f | extracted core |
-| E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 5f9ef8f | schematic |
-| X | `make extraction`, 2026-12-25, commit 5f9ef8f (`doc/records/extraction.md`) | schematic beside extracted core |
+| C | `signoff run signoff/csa.toml`, 2026-12-25, commit bcc4f26 | extracted core, schematic bias and network |
+| D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 6604679 | extracted core |
+| E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 6604679 | schematic |
+| X | `make extraction`, 2026-12-25, commit bcc4f26 (`doc/records/extraction.md`) | schematic beside extracted core |
 
 The five locked corners are tt; ss at 1.62 V and -40 C with high resistors and capacitors (`ss_cold`); ff at
 1.98 V and 105 C with low ones (`ff_hot`); ff at 1.62 V and 105 C with low ones (`ff_hot_lv`); and the kit's fs
 skew (slow NMOS, fast PMOS) at 1.62 V and 105 C with low ones (`fs_hot_lv`). The table gives each row's worst
 figure over them and where it falls. Offset rows use 20 fixed-seed mismatch samples at tt. The schematic column
-is the worst figure of the same row with the core as a schematic (run X), whose benches predate the start-up at
-the trim ends and the noise at three codes. In run C the bench `model` fits the Verilog-A model at each corner
-from block simulations of the transistors and runs it in the ac bench's circuit; the two rows marked model judge
-the model.
+is the worst figure of the same row with the core as a schematic (run X). In run C the bench `model` fits the
+Verilog-A model at each corner from block simulations of the transistors and runs it in the ac bench's circuit;
+the two rows marked model judge the model.
 
 | row | limit | worst, extracted core | where | worst, schematic | run |
 |---|---|---|---|---|---|
-| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.87 mV | tt | 0.87 mV | C |
-| `function`: the same at every corner | at most 15 mV | 5.34 mV | fs_hot_lv | 5.23 mV | C |
-| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.46 % | fs_hot_lv | 0.48 % | C |
-| `offset_trimmed` | at most 400 uV | 278 uV | tt, sample 8 | 311 uV | C |
-| `offset_drift`, -40 and 105 C | at most 1500 uV | 245 uV | tt, -40 C, sample 14 | 401 uV | C |
-| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 34.3 dB | fs_hot_lv, code 0 | 35.8 dB | C |
-| `phase_margin` with 10 pF | at least 60 deg | 76.2 deg | fs_hot_lv | 76.3 deg | C, D |
-| `bandwidth`, closed loop | at least 400 kHz | 654 kHz | ss_cold | 688 kHz | C |
-| `supply_current` | at most 300 uA | 108 uA | tt | 108 uA | C |
+| `function_tt`: settled output error, -15 to +15 mV step | at most 15 mV | 0.78 mV | tt | 0.78 mV | C |
+| `function`: the same at every corner | at most 15 mV | 2.69 mV | fs_hot_lv | 3.04 mV | C |
+| `gain_error` over -25 to +25 mV | at most 1.5 % | 0.31 % | fs_hot_lv | 0.33 % | C |
+| `offset_trimmed` | at most 400 uV | 283 uV | tt, sample 5 | 276 uV | C |
+| `offset_drift`, -40 and 105 C | at most 1500 uV | 108 uV | tt, -40 C, sample 8 | 145 uV | C |
+| `psrr_1mhz` at codes 0, 16, 31 | at least 30 dB | 43.7 dB | fs_hot_lv, code 0 | 43.8 dB | C |
+| `phase_margin` with 10 pF | at least 60 deg | 67.6 deg | fs_hot_lv | 67.6 deg | C, D |
+| `bandwidth`, closed loop | at least 400 kHz | 567 kHz | ss_cold | 595 kHz | C |
+| `supply_current` | at most 300 uA | 107 uA | tt | 107 uA | C |
 | `input_resistance` | at least 25 kOhm | 28.2 kOhm | fs_hot_lv | 28.2 kOhm | C |
-| `startup` from the zero-current state, codes 0, 16 and 31 | at most 50 us | 19.05 us | ss_cold, code 0 | 2.33 us (code 16 alone, run X's bench) | C |
-| `model_bandwidth`: the model's closed-loop bandwidth against the transistors' | at most 10 % | 0.55 % (model against extracted core) | fs_hot_lv | | C |
-| `model_psrr_1mhz` (project row): the model's PSRR at 1 MHz | at least 30 dB | 35.2 dB (model) | fs_hot_lv | | C |
-| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 600 / 676 uV | ss_cold / fs_hot_lv | 597 / 684 uV | C |
+| `startup` from the zero-current state, codes 0, 16 and 31 | at most 50 us | 19.8 us | ss_cold | 17.6 us | C |
+| `model_bandwidth`: the model's closed-loop bandwidth against the transistors' | at most 10 % | 1.08 % (model against extracted core) | fs_hot_lv | | C |
+| `model_psrr_1mhz` (project row): the model's PSRR at 1 MHz, code 16 | at least 30 dB | 45.5 dB (model) | fs_hot_lv | | C |
+| `dac_step_min` / `dac_step_max` | 540 / 700 uV | 591 / 660 uV | ss_cold / fs_hot_lv | 588 / 668 uV | C |
 | `dac_monotonic` | 1 | 1 | every corner | 1 | C |
-| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 9029 / 9629 uV | ss_cold | 8976 / 9573 uV | C |
-| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 574 uV | sample 2 | 571 uV | C |
-| `dac_step_max_mismatch`, `dac_monotonic_mismatch` | 700 uV, 1 | 678 uV, 1 | sample 19 | 684 uV, 1 | C |
-| `headroom_budget`, the plan's (project row) | at least 50 mV | | | -28.0 mV, missed | fs_hot_lv, E |
+| `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8889 / 9480 uV | ss_cold | 8838 / 9426 uV | C |
+| `dac_step_min_mismatch` (20 samples, tt) | at least 540 uV | 565 uV | sample 11 | 556 uV | C |
+| `dac_step_max_mismatch`, `dac_monotonic_mismatch` | 700 uV, 1 | 662 uV, 1 | sample 20 | 661 uV, 1 | C |
 | drawn core: DRC, LVS | zero errors, match | met | | | D |
+
+The design's margins are held as binding rows of the project beside the specification's: the plan's headroom
+budget on the schematic (`signoff/csa_schematic.toml`), and in `signoff/csa.toml` the op-amp's open-loop gain,
+the untrimmed offset, PSRR and noise at three codes, the phase margin, and the supply current and start-up at
+tt. They are these.
+
+| row | limit | worst, extracted core | where | worst, schematic | run |
+|---|---|---|---|---|---|
+| `headroom_budget`: smallest Vds - Vdsat over every device whose saturation a row rests on, out at 0.4 and 1.4 V | at least 50 mV | | | 58.8 mV (M7) | fs_hot_lv, E |
+| `openloop_gain_mid`: the op-amp's gain with its load, out at 0.9 V | at least 80 dB | 85.3 dB | fs_hot_lv | 84.5 dB | C |
+| `openloop_gain_ends`: the same at out = 0.4 and 1.4 V, the lower | at least 70 dB | 75.3 dB | fs_hot_lv | 74.3 dB | C |
+| `offset_untrimmed`: input-referred offset at code 16, no mismatch | -300 to 300 uV | 93 uV | fs_hot_lv | 109 uV | C |
+| `psrr_1mhz_margin` at codes 0, 16, 31 | at least 40 dB | 43.7 dB | fs_hot_lv, code 0 | 43.8 dB | C |
+| `noise_10k_margin`, worst of codes 0, 16 and 31 | at most 50 nV/rtHz | 48.2 nV/rtHz | ff_hot_lv | 48.3 nV/rtHz | C |
+| `phase_margin_margin` | at least 65 deg | 67.6 deg | fs_hot_lv | 67.6 deg | C |
+| `supply_current_margin`, tt | at most 150 uA | 107 uA | tt | 107 uA | C |
+| `startup_margin`, tt, codes 0, 16 and 31 | at most 20 us | 16.6 us | tt | 14.8 us | C |
 
 The reported and stretch rows of run C follow.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| `offset_pretrim_sigma` | reported | 1409 uV | tt, 20 samples |
-| `overshoot` | reported | 0 % | every corner |
-| `psrr_1mhz_40db` | at least 40 dB | 35.2 dB, missed | fs_hot_lv |
-| `noise_10k`, worst of codes 0, 16 and 31 | at most 50 nV/rtHz | 58.1 nV/rtHz, missed | ff_hot_lv, code 0 |
-| `gain_margin_budget` (plan) | at least 10 dB | 16.7 dB, met | fs_hot_lv |
+| `offset_pretrim_sigma` | reported | 668 uV | tt, 20 samples |
+| `overshoot` | reported | 0.67 % at tt, 3.4 % worst | fs_hot_lv |
+| `psrr_1mhz_40db`, code 16 | at least 40 dB | 45.5 dB, met | fs_hot_lv |
+| `noise_10k`, worst of codes 0, 16 and 31 | at most 50 nV/rtHz | 48.2 nV/rtHz, met | ff_hot_lv |
+| `gain_margin_budget` (plan) | at least 10 dB | 20.6 dB, met | fs_hot_lv |
 
-In CI (`.ci/run`) the configuration `csa_schematic` ends SIGNOFF OPEN and `csa` and `csa_core` end SIGNOFF
-PASS with every item passed and the planted faults caught (the start-up device left out; plain Miller, on the
-transistors' and on the model's PSRR; a crossed input-pair unit in the layout). What stays open is in
-`signoff/pending`, which CI prints: the headroom budget at fs_hot_lv and ff_hot_lv (three recorded attempts in
-`doc/notes/opamp-load-headroom-fs.md`), the two missed stretch rows, two plan budgets, two expected misses of
-the sizing sheet, and one fault of the sign-off command's labels. Every binding row of the specification is met
-with the drawn core extracted at all five corners, and the model's row is met there too.
+Every row of the specification, the stretch rows included, is met with the drawn core extracted at all five
+corners, and so is every margin row. In CI (`.ci/run`) the three configurations end SIGNOFF PASS with the
+planted faults caught (the start-up device left out; plain Miller, on the transistors' and on the model's PSRR;
+a crossed input-pair unit in the layout). What stays open is in `signoff/pending`, which CI prints: the headroom
+budget at one crossing beyond the locked corners, two layout findings, and three expected misses of the sizing
+sheet.
 
 Four records longer than CI are kept under `doc/records/`, each naming its run: the crossings beyond the five
-corners (`make crossings`, on the schematic: every row met at the six crossings but the headroom budget, 32.3 mV
-at ff, 105 C, 1.62 V with high passives), the trim search over 200 mismatch samples (`make montecarlo`,
-on the extracted core: pre-trim sigma 1244 uV, trimmed offset at most 305 uV, drift at most 260 uV, no
-sample past either limit and none trimmed to an end code) with the histogram `doc/offset_histogram.png`, each
-row's worst figure on the schematic beside the extracted core (`make extraction`), and the records by the
-Verilog-A model fitted at the five corners (`make model-records`, `doc/records/model.md`: linearity over the
-shunt range, the output spectrum with a 1 MHz supply ripple, and trim calibration over 1000 drawn offsets, every
-figure from the model).
+corners (`make crossings`, on the schematic: every row met at the six crossings but the headroom budget at ss,
+-40 C, 1.62 V with low resistors, 38.3 mV, where the DAC's bias leg and its cascode share the room under the
+DAC's gate line; the smallest DAC step there is 540.7 uV, at ff, -40 C, 1.98 V), the trim search over 200
+mismatch samples (`make montecarlo`, on the extracted core) with the histogram `doc/offset_histogram.png`, each
+row's worst figure on the schematic beside the extracted core (`make extraction`, with the fold-to-trim
+coupling of the drawn DAC), and the records by the Verilog-A model fitted at the five corners (`make
+model-records`, `doc/records/model.md`: linearity over the shunt range, the output spectrum with a 1 MHz supply
+ripple, and trim calibration over 1000 drawn offsets, every figure from the model).
 
 ## 4. Layout
 
