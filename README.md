@@ -164,7 +164,7 @@ draws the picture below from it with `doc/layout_png.py`.
 | input pair | eight 30/1.5 units of two 15 um fingers in two rows, ABBA over BAAB, in one n-well tied to `tail`, dummy fingers at the row ends |
 | fold sinks, cascodes, load | M3 as one-finger 9/18 units ABBA with a dummy unit at each end, each unit its own diffusion; M4 units ABBA with end dummies; M5 ABBA, two 16/8 fingers a unit, with a dummy finger at each end |
 | fold nodes | `folda` and `foldb` on adjacent met1 columns of equal span on each side of the bundle, crossing the channel side by side |
-| trim DAC | 32 units and 19 reference units in one 3 x 19 array, point-symmetric, in a ring of dummy units; each unit a stack of three 16 um fingers; the east dummy column is a one-finger edge dummy, the others full units |
+| trim DAC | 32 units and 19 reference units in one 3 x 19 array in a ring of dummy units, bit 0 at the array's centre and every bit's units and the reference units with their centroid on it (the script prints each centroid into `build/layout.log`); each unit a stack of three 16 um fingers; the east dummy column is a one-finger edge dummy, the others full units; the fold buses run in met3 over the switch pairs' outer diffusions, so no select lane runs beside a fold lane; a kit diode (diode_pw2nd_05v5) on each trim pin's line; vdd and vss on 2 um met2 straps with rows of vias |
 | guard rings | a tap ring round every device row of the op-amp (p-tap on `vss` round the n rows, n-tap on `vdd` round the mirror and the M7 row, n-tap on `tail` round the pair), an n-tap ring round the DAC array and a p-tap ring round the DAC |
 | capacitors | Cc (33 x 33 um) with its bottom plate (met3) on `out` and its top plate on `foldb`; Cn (22 x 22 um) and Cx (10 x 10 um); each plate reaches its stub through two-by-two via arrays |
 | supplies | `vdd` and `vss` on 2 um met1 columns, a 2 um link and 2 um channel tracks, with via arrays at every hop between them; ring ties and device strips keep one via each |
