@@ -10,11 +10,11 @@ converter, on SKY130 (sky130A) at transistor level. It amplifies a shunt voltage
 around a 0.9 V reference, so its output spans 0.4 to 1.4 V, and drives the 10 pF input of an ADC. It runs from
 a 1.62 to 1.98 V supply over -40 to 105 C. Five static pins trim the input offset through a 5-bit current DAC.
 
-The gain is set by a ratio of res_high_po units around a two-stage op-amp: a PMOS-input folded cascode and a
-PMOS common-source output stage. The compensation capacitor returns from the output to the source of the NMOS
-folding cascode (cascode compensation), so the supply has no path through it to the output and there is no
-right-half-plane zero. A constant-gm beta multiplier with a start-up branch biases the op-amp and the DAC. The
-IP holds no clocked logic.
+The gain is set by a ratio of res_high_po units around a two-stage op-amp: a PMOS-input folded cascode with a
+simple low-Vt PMOS mirror load, and a low-Vt PMOS common-source output stage. The compensation capacitor
+returns from the output to the source of the NMOS folding cascode (cascode compensation), so the supply has no
+path through it to the output and there is no right-half-plane zero. A constant-gm beta multiplier with a
+start-up branch biases the op-amp and the DAC. The IP holds no clocked logic.
 
 The transfer function is
 
@@ -37,7 +37,7 @@ on the right are the benches' drive, outside the IP.
                                         +---------------v-----------------+       |
                                         | csa_core                        |       |
                                         |   csa_opamp: PMOS pair, NMOS    |-------+------ out --- 10 pF
-                                        |   fold, PMOS cascode load, lvt  |
+                                        |   fold, lvt mirror load, lvt    |
                                         |   output stage, Cc out->foldb   |
                   trim4..trim0 -------->|   csa_trimdac: 32 units into    |
                                         |   folda / foldb                 |
@@ -71,7 +71,8 @@ The top level is the subcircuit ``csa`` in ``spice/csa.spice``, with the pins be
      - 0.4 to 1.4 V for -25 to +25 mV, into 10 pF
    * - ``trim4`` .. ``trim0``
      - static digital input
-     - Offset trim code, ``trim4`` the MSB; code 16 (10000) is zero correction and a rising code raises ``out``
+     - Offset trim code, ``trim4`` the MSB; code 16 (10000) is zero correction and a rising code raises ``out``;
+       each pin's line carries a kit antenna diode (diode_pw2nd_05v5) to ``vss``
    * - ``vdd``
      - supply
      - 1.62 to 1.98 V
@@ -124,12 +125,13 @@ fixed-seed mismatch samples at ``tt``.
 
 Every figure below names the run that made it, from the table that follows. In runs S and O the core is the
 drawn layout extracted by Magic with its wiring capacitance, inside the schematic bias and network; this is
-written *extraction* in the tables. signoff's ``values.csv`` writes 'schematic' for these runs as well (an open
-item of section 8), so the netlist of each run was read from the cell files of its decks: all 146 decks of run S
-and all 30 of run O hold Magic's extraction of the core, and none of the 5 decks of run T does. Figures marked
-*model* come from the Verilog-A model (``model/csa.va``), which the bench ``model`` of run S fits at each corner
-from block simulations of the transistors (the extracted core in the schematic bias and network) and runs in
-the ac bench's circuit.
+written *extraction* in the tables. signoff's ``table.md`` and ``values.csv`` write 'schematic' for these runs
+too: it labels a row so when any cell of its bench has no layout, and ``csa_bias`` and ``csa_network`` have
+none, as the run's closing line says ("Schematic of csa_bias, csa_network"). The netlist of each run was
+therefore read from the cell files of its decks: all 151 decks of run S and all 30 of run O hold Magic's
+extraction of the core, and none of the 5 decks of run T does. Figures marked *model* come from the Verilog-A
+model (``model/csa.va``), which the bench ``model`` of run S fits at each corner from block simulations of the
+transistors (the extracted core in the schematic bias and network) and runs in the ac bench's circuit.
 
 .. list-table::
    :header-rows: 1
@@ -139,35 +141,37 @@ the ac bench's circuit.
      - Command, date, commit
      - Netlist
    * - S
-     - ``signoff sim signoff/csa.toml gain network loop ac psrr noise supply step startup dac trim model -j 4
-       --out build/datasheet/extracted``, 2026-12-25, commit 54ce97f (what ``make datasheet JOBS=4`` runs first)
+     - ``signoff sim signoff/csa.toml gain network loop ac psrr noise supply step startup dac trim openloop
+       model -j 3 --out build/datasheet/extracted``, 2026-12-25, commit 4f83923 in a clean clone (what ``make
+       datasheet JOBS=3`` runs first)
      - extraction, five corners, 20 samples at tt
    * - T
-     - ``signoff sim signoff/csa.toml ac --schematic -j 4 --out build/datasheet/schematic``, 2026-12-25, commit
-       54ce97f (what ``make datasheet JOBS=4`` runs second)
+     - ``signoff sim signoff/csa.toml ac --schematic -j 3 --out build/datasheet/schematic``, 2026-12-25, commit
+       4f83923 in the same clone (what ``make datasheet JOBS=3`` runs second)
      - schematic, five corners
    * - O
      - ``signoff sim signoff/csa.toml dac --samples 0 --at vsh=-0.2,-0.05,-0.03,0.03,0.05,0.2 -j 2
-       --out build/datasheet/overdrive``, 2026-12-25, the circuit and benches of commit 1d35090 (the circuit
-       is that of run S; the dac bench has since gained its dead-bias guard)
+       --out build/datasheet/overdrive``, 2026-12-25, commit 4f83923 in a clean clone after ``make netlists
+       layout``
      - extraction, five corners, shunt past its range
    * - X
-     - ``make extraction``, 2026-12-25, commit 5f9ef8f (the record *Extraction's effect*)
+     - ``make extraction``, 2026-12-25, commit bcc4f26 (the record *Extraction's effect*)
      - schematic beside extraction
    * - D
-     - ``signoff run signoff/csa_core.toml``, 2026-12-25, commit 5f9ef8f
+     - ``signoff run signoff/csa_core.toml``, 2026-12-25, commit 6604679, SIGNOFF PASS
      - drawn core: DRC, LVS, extraction
    * - E
-     - ``signoff run signoff/csa_schematic.toml``, 2026-12-25, commit 5f9ef8f
+     - ``signoff run signoff/csa_schematic.toml``, 2026-12-25, commit 6604679, SIGNOFF PASS
      - schematic
    * - M
-     - ``make montecarlo``, 2026-12-25, commit 5f9ef8f with uncommitted changes, as the record of the trim search
-       over 200 samples gives it
+     - ``make montecarlo``, 2026-12-25, commit 6604679 (the record *Offset and trim over mismatch*)
      - extraction, 200 samples at tt
 
-Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. Run S gave the same
-worst figure, at the same corner, as the README's run C for every row that both hold. Run X's benches predate
-the start-up at the trim ends and the noise at three codes.
+Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. The circuit, the
+layout scripts, the benches and the sign-off configurations are the same on commits 6604679, bcc4f26 and
+4f83923; the commits between them change the Makefile's record targets, the record scripts and documents. Run
+S gave the same worst figure, at the same corner, as the README's run C and as the extracted column of run X
+for every row that they hold.
 
 5.2 Specified rows
 ------------------
@@ -188,45 +192,45 @@ schematic. Gain is taken over -25 to +25 mV with sn at 0 V, and PSRR at trim cod
      - Met
    * - Gain error, -25 to +25 mV
      - at most 1.5 %
-     - 0.20 % (19.959 V/V)
-     - 0.46 % (fs_hot_lv)
-     - 0.48 % (X)
+     - 0.18 % (19.965 V/V)
+     - 0.31 % (fs_hot_lv)
+     - 0.33 % (X)
      - yes
    * - Trimmed offset at 27 C, 20 samples
      - at most 400 uV
      - 
-     - 278 uV (tt, sample 8)
-     - 311 uV (X)
+     - 283 uV (tt, sample 5)
+     - 276 uV (X)
      - yes
    * - Offset drift from 27 C, at -40 and 105 C, 20 samples
      - at most 1500 uV
      - 
-     - 245 uV (tt, -40 C, sample 14)
-     - 401 uV (X)
+     - 108 uV (tt, -40 C, sample 8)
+     - 145 uV (X)
      - yes
    * - PSRR at 1 MHz, input-referred
      - at least 30 dB
-     - 43.4 / 45.8 / 48.4 dB at codes 0 / 16 / 31
-     - 34.3 dB (fs_hot_lv, code 0)
-     - 35.8 dB (X)
+     - 49.0 / 51.3 / 53.7 dB at codes 0 / 16 / 31
+     - 43.7 dB (fs_hot_lv, code 0)
+     - 43.8 dB (X)
      - yes
    * - Loop phase margin, 10 pF
      - at least 60 deg
-     - 79.2 deg at 685 kHz
-     - 76.2 deg (fs_hot_lv)
-     - 76.3 deg (X)
+     - 72.8 deg at 538 kHz
+     - 67.6 deg (fs_hot_lv)
+     - 67.6 deg (X)
      - yes
    * - Closed-loop -3 dB bandwidth
      - at least 400 kHz
-     - 864 kHz
-     - 654 kHz (ss_cold)
-     - 688 kHz (T, ss_cold)
+     - 767 kHz
+     - 567 kHz (ss_cold)
+     - 595 kHz (T, ss_cold)
      - yes
    * - Supply current, zero input
      - at most 300 uA at tt
-     - 108 uA
+     - 107 uA
      - tt only
-     - 108 uA (X)
+     - 107 uA (X)
      - yes
    * - Input resistance, smaller of the two
      - at least 25 kOhm
@@ -236,27 +240,27 @@ schematic. Gain is taken over -25 to +25 mV with sn at 0 V, and PSRR at trim cod
      - yes
    * - Settled output error, -15 to +15 mV step after power-up
      - at most 15 mV
-     - 0.87 mV
-     - 5.34 mV (fs_hot_lv)
-     - 5.23 mV (X)
+     - 0.78 mV
+     - 2.69 mV (fs_hot_lv)
+     - 3.04 mV (X)
      - yes
    * - Start-up from the zero-current bias state, codes 0, 16 and 31
      - at most 50 us
-     - 16.2 us
-     - 19.05 us (ss_cold, code 0)
-     - 2.33 us (X, code 16 alone)
+     - 16.6 us
+     - 19.75 us (ss_cold, code 0)
+     - 17.62 us (X, ss_cold)
      - yes
    * - DAC step, smallest and largest over 31 transitions
      - 540 to 700 uV
-     - 616 / 619 uV
-     - 600 uV (ss_cold) / 676 uV (fs_hot_lv)
-     - 597 / 684 uV (X)
+     - 606 / 609 uV
+     - 591 uV (ss_cold) / 660 uV (fs_hot_lv)
+     - 588 / 668 uV (X)
      - yes
    * - DAC step, 20 mismatch samples at tt
      - 540 to 700 uV, monotonic
      - 
-     - 574 uV (sample 2) / 678 uV (sample 19), every sample monotonic
-     - 571 / 684 uV (X)
+     - 565.4 uV (sample 11) / 661.6 uV (sample 20), every sample monotonic
+     - 556.4 / 661.5 uV (X)
      - yes
    * - DAC monotonic, every corner
      - every step positive
@@ -266,21 +270,21 @@ schematic. Gain is taken over -25 to +25 mV with sn at 0 V, and PSRR at trim cod
      - yes
    * - DAC range from code 16, up / down
      - at least 8100 / 8600 uV
-     - 9256 / 9872 uV
-     - 9028 / 9629 uV (ss_cold)
-     - 8976 / 9573 uV (X)
+     - 9110 / 9716 uV
+     - 8889 / 9480 uV (ss_cold)
+     - 8838 / 9426 uV (X)
      - yes
    * - Model's closed-loop bandwidth against the transistors
      - at most 10 %
-     - 0.44 % (model 860 kHz, extraction 863 kHz)
-     - 0.55 % (fs_hot_lv)
-     - 
+     - 0.11 % (model 767.7 kHz, extraction 766.9 kHz)
+     - 1.08 % (fs_hot_lv)
+     - 0.81 % (X, model fitted to the schematic)
      - yes
    * - Model's PSRR at 1 MHz, code 16 (project row)
      - at least 30 dB
-     - 45.8 dB (model)
-     - 35.2 dB (fs_hot_lv, model)
-     - 
+     - 51.3 dB (model)
+     - 45.5 dB (fs_hot_lv, model)
+     - 45.4 dB (X, model fitted to the schematic)
      - yes
    * - Drawn core: DRC errors, LVS
      - zero, match
@@ -289,8 +293,83 @@ schematic. Gain is taken over -25 to +25 mV with sn at 0 V, and PSRR at trim cod
      - 
      - yes
 
-5.3 Reported, stretch and budget rows
--------------------------------------
+5.3 Margin rows
+---------------
+
+The project holds margin rows of its own beside the specification's, binding in sign-off: the plan's headroom
+budget in ``signoff/csa_schematic.toml``, and in ``signoff/csa.toml`` the op-amp's open-loop gain, the
+untrimmed offset, PSRR and noise at three codes, the phase margin, and the supply current and start-up at tt.
+The open-loop gain is the op-amp's, with the network and 10 pF, at out = 0.9 V (mid) and at out = 0.4 and
+1.4 V (ends, the lower of the two).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 20 16 12
+
+   * - Row
+     - Limit
+     - Typical (tt), extraction, run S
+     - Worst, extraction, run S (corner)
+     - Worst, schematic (run)
+     - Met
+   * - Op-amp headroom (plan's budget): smallest Vds - Vdsat over the devices whose saturation a row rests on,
+       out at 0.4 and 1.4 V
+     - at least 50 mV
+     - 
+     - schematic only
+     - 58.8 mV (E, fs_hot_lv, M7)
+     - yes
+   * - Open-loop gain, mid
+     - at least 80 dB
+     - 101.1 dB
+     - 85.3 dB (fs_hot_lv)
+     - 84.5 dB (X)
+     - yes
+   * - Open-loop gain, ends
+     - at least 70 dB
+     - 99.4 dB (out at 0.4 V)
+     - 75.3 dB (fs_hot_lv, out at 1.4 V)
+     - 74.3 dB (X)
+     - yes
+   * - Untrimmed offset at code 16, no mismatch, signed
+     - -300 to 300 uV
+     - 15.9 uV
+     - 93.3 uV (fs_hot_lv)
+     - 109.2 uV (X)
+     - yes
+   * - PSRR at 1 MHz, codes 0, 16 and 31
+     - at least 40 dB
+     - 49.0 dB (code 0)
+     - 43.7 dB (fs_hot_lv, code 0)
+     - 43.8 dB (X)
+     - yes
+   * - Input-referred noise at 10 kHz, worst of codes 0, 16 and 31
+     - at most 50 nV/rtHz
+     - 46.9 nV/rtHz (code 0)
+     - 48.2 nV/rtHz (ff_hot_lv, code 0)
+     - 48.3 nV/rtHz (X)
+     - yes
+   * - Loop phase margin, 10 pF
+     - at least 65 deg
+     - 72.8 deg
+     - 67.6 deg (fs_hot_lv)
+     - 67.6 deg (X)
+     - yes
+   * - Supply current, zero input, tt
+     - at most 150 uA
+     - 107 uA
+     - tt only
+     - 107 uA (X)
+     - yes
+   * - Start-up, codes 0, 16 and 31, tt
+     - at most 20 us
+     - 16.6 us (code 0)
+     - tt only
+     - 14.8 us (X)
+     - yes
+
+5.4 Reported and stretch rows
+-----------------------------
 
 The rows below gate nothing. They are printed by the same runs and are given here with their limits where
 they have one.
@@ -306,36 +385,31 @@ they have one.
      - Met
    * - Offset before trim, code 16, sigma of 20 samples
      - reported
-     - 1409 uV
-     - tt only; 1244 uV over 200 samples (run M)
+     - 668 uV
+     - tt only; 701 uV over 200 samples (run M)
      - reported
    * - Overshoot after the -15 to +15 mV step
      - reported
-     - 0 %
-     - 0 % at every corner
+     - 0.67 %
+     - 3.37 % (fs_hot_lv)
      - reported
-   * - PSRR at 1 MHz, stretch
+   * - PSRR at 1 MHz, stretch, code 16
      - at least 40 dB
-     - 45.8 dB (code 16)
-     - 35.2 dB (fs_hot_lv, code 16)
-     - no
-   * - Input-referred noise at 10 kHz, ``.noise``, worst of codes 0, 16 and 31
+     - 51.3 dB
+     - 45.5 dB (fs_hot_lv)
+     - yes
+   * - Input-referred noise at 10 kHz, ``.noise``, stretch, worst of codes 0, 16 and 31
      - at most 50 nV/rtHz
-     - 58.1 nV/rtHz
-     - 58.1 nV/rtHz (ff_hot_lv, code 0)
-     - no
+     - 46.9 nV/rtHz
+     - 48.2 nV/rtHz (ff_hot_lv, code 0)
+     - yes
    * - Loop gain margin (plan's budget)
      - at least 10 dB
-     - 18.0 dB
-     - 16.7 dB (fs_hot_lv)
+     - 21.0 dB
+     - 20.6 dB (fs_hot_lv)
      - yes
-   * - Op-amp headroom (plan's budget), schematic only
-     - at least 50 mV
-     - 
-     - -28.0 mV (fs_hot_lv, run E)
-     - no
 
-5.4 Other figures
+5.5 Other figures
 -----------------
 
 The benches print more than their rows hold. These figures come from the same runs and carry no limit.
@@ -348,32 +422,32 @@ The benches print more than their rows hold. These figures come from the same ru
      - Typical (tt)
      - Range over the five corners, run S unless named
    * - Gain, -25 to +25 mV, the gain bench's ``gain_vv``
-     - 19.959 V/V
-     - 19.908 (fs_hot_lv) to 19.965 V/V (ss_cold)
+     - 19.965 V/V
+     - 19.938 (fs_hot_lv) to 19.967 V/V (ss_cold)
    * - Output at zero shunt, code 16
-     - 0.8997 V
-     - 0.8959 (fs_hot_lv) to 0.8999 V (ss_cold)
+     - 0.90025 V
+     - 0.9001 (ss_cold) to 0.9018 V (fs_hot_lv)
    * - Loop gain at 100 Hz
-     - 66.7 dB
-     - 51.9 (fs_hot_lv) to 68.9 dB (ss_cold)
+     - 71.8 dB
+     - 58.8 (fs_hot_lv) to 71.8 dB (tt)
    * - Loop crossover frequency
-     - 685 kHz
-     - 541 (ss_cold) to 904 kHz (ff_hot)
+     - 538 kHz
+     - 429 (ss_cold) to 701 kHz (ff_hot)
    * - Closed-loop gain at 100 Hz
-     - 26.00 dB
-     - 25.98 to 26.01 dB, no peaking at any corner
+     - 26.005 dB
+     - 25.996 to 26.006 dB, no peaking at any corner
    * - Settling after the step's edge to 1 mV of the final level (``doc/plots.py``)
-     - 1210 ns
-     - 843 (fs_hot_lv) to 1596 ns (ss_cold)
+     - 1436 ns
+     - 1159 (ff_hot) to 1436 ns (tt)
    * - Feedback resistor Rf, each leg
      - 632 kOhm
      - 564 (fs_hot_lv) to 688 kOhm (ss_cold)
    * - Trimmed offset with the 27 C code held, magnitude, 20 samples
-     - 278 uV at 27 C
-     - 334 uV at -40 C, 379 uV at 105 C (the trim bench's printed range at tt)
+     - 283 uV at 27 C
+     - 269 uV at -40 C, 303 uV at 105 C (the trim bench's printed range at tt)
    * - Output with the shunt past its range (section 7.2)
      - 
-     - at -200 mV 0.4 to 3.2 mV above ground, at +200 mV 2.2 to 5.2 mV below ``vdd`` (run O)
+     - at -200 mV 0.4 to 3.3 mV above ground, at +200 mV 2.1 to 5.1 mV below ``vdd`` (run O)
 
 6. Typical curves
 =================
@@ -384,13 +458,13 @@ line). The PSRR deck runs once per trim code, so each code's run folder (``CORNE
 ``curve_psrr.txt``. Before it draws a curve, the script reads from it the figure that its own run printed
 (bandwidth, phase margin, PSRR at 1 MHz, settled error, DAC range and steps) and stops if the two disagree.
 ``make datasheet`` runs S and T and the script; each picture names its run folder, corners, netlist and commit
-in small print. The curves below come from runs S and T on commit 54ce97f.
+in small print. The curves below come from runs S and T on commit 4f83923.
 
 .. figure:: closed_loop.png
 
    Closed-loop gain from the shunt to ``out`` with 10 pF: extraction at every corner (run S), the schematic
    at tt (run T) and the Verilog-A model fitted at tt (model, run S). The model's -3 dB point lies within
-   0.44 % of the extraction's at tt; above it the model falls faster than the extraction.
+   0.11 % of the extraction's at tt; above it the model falls faster than the extraction.
 
 .. figure:: psrr.png
 
@@ -420,8 +494,9 @@ in small print. The curves below come from runs S and T on commit 54ce97f.
 
 .. figure:: csa_core_layout.png
 
-   The drawn core, 233.1 x 246.8 um: the op-amp above, the trim DAC below (``make doc/csa_core_layout.png``,
-   drawn by ``doc/layout_png.py`` from the layout that ``make layout`` builds).
+   The drawn core, 233.1 x 186.2 um (43,406 um2): the op-amp above, the trim DAC below, the ports on the
+   core's edges (``make doc/csa_core_layout.png``, drawn by ``doc/layout_png.py`` from the layout that ``make
+   layout`` builds).
 
 7. Application notes
 ====================
@@ -437,13 +512,13 @@ bench). Every bench drives ``ref`` through 50 ohm.
 
 Every figure of this datasheet is taken with a fixed 10 pF on ``out``. A sampling ADC also draws a charge
 from ``out`` at each sample, which no bench simulates. After a shunt step of 30 mV (0.6 V at ``out``, 10 ns
-edges) the output comes within 1 mV of its final level 843 to 1596 ns after the edge, the slowest at
-``ss_cold``, with no overshoot at any corner (run S). A sample taken at least 1.6 us after a step of the shunt
-current of that size is therefore settled to 1 mV; other step sizes were not simulated. The closed-loop
-bandwidth is 654 kHz at least (run S), and shunt ripple above it reaches the ADC attenuated as the closed-loop
-curve of section 6 shows, up to 100 MHz where the curve ends.
+edges) the output comes within 1 mV of its final level 1159 to 1436 ns after the edge, the slowest at ``tt``,
+with an overshoot of 0.67 % at ``tt`` and 3.37 % at most, at ``fs_hot_lv`` (run S). A sample taken at least
+1.5 us after a step of the shunt current of that size is therefore settled to 1 mV; other step sizes were not
+simulated. The closed-loop bandwidth is 567 kHz at least (run S), and shunt ripple above it reaches the ADC
+attenuated as the closed-loop curve of section 6 shows, up to 100 MHz where the curve ends.
 
-The output's settled level carries the error of the function row, 0.87 mV at tt and 5.34 mV at ``fs_hot_lv``
+The output's settled level carries the error of the function row, 0.78 mV at tt and 2.69 mV at ``fs_hot_lv``
 (run S, no mismatch, trim code 16), on top of any offset left by the trim.
 
 7.2 Shunt voltage past its range
@@ -451,18 +526,18 @@ The output's settled level carries the error of the function row, 0.87 mV at tt 
 
 Run O holds the shunt at -200, -50, -30, +30, +50 and +200 mV at code 16 and reads the output at its DC
 operating point, as ``ref`` plus 20 times the dac bench's ``dac_mid_uv``, with ``ref`` taken as 0.9 V (its 50
-ohm source drops about 70 uV). The bench's DAC rows fail in that run, because the output reaches a rail at
-some or all codes; run O is not a sign-off. At +-30 mV the output stays
-within 8.1 mV of 0.9 V +- 0.6 V at every corner. At -50 and -200 mV the output falls to 0.1 to 18.9 mV above
-ground, the highest at ``fs_hot_lv`` and -50 mV. At +50 mV and +200 mV it stops 2.2 to 7.8 mV below ``vdd`` at
-the 1.62 V corners and 3.7 and 2.9 mV below ``vdd`` at tt; at ``ff_hot`` (1.98 V) +50 mV still gives 1.894 V
-and +200 mV stops 4.0 mV below ``vdd``.
+ohm source drops about 70 uV). The bench's DAC rows and the untrimmed-offset row fail in that run, because the
+output reaches a rail at some or all codes; run O is not a sign-off. At +-30 mV the output stays within 3.9 mV
+of 0.9 V +- 0.6 V at every corner. At -50 and -200 mV the output falls to 0.1 to 14.1 mV above ground, the
+highest at ``fs_hot_lv`` and -50 mV. At +50 mV and +200 mV it stops 2.1 to 5.7 mV below ``vdd`` at the 1.62 V
+corners and 3.0 and 2.7 mV below ``vdd`` at tt; at ``ff_hot`` (1.98 V) +50 mV still gives 1.898 V and +200 mV
+stops 3.9 mV below ``vdd``.
 
-The time that the output takes to return into range once the shunt comes back within +-25 mV is not yet
-measured: no bench steps the shunt out of its range and back. The current drawn by ``sp`` and ``sn`` while the
-loop is held at a rail is not yet measured either. Each terminal sees one res_high_po unit of 28.2 kOhm at
-least (run S) before the op-amp's input; how far ``inp`` and ``inn`` move from their working level near 43 mV
-once the loop has lost control was not simulated.
+The time that the output takes to return into range once the shunt comes back within +-25 mV is not measured:
+no bench steps the shunt out of its range and back. The current drawn by ``sp`` and ``sn`` while the loop is
+held at a rail is not measured either. Each terminal sees one res_high_po unit of 28.2 kOhm at least (run S)
+before the op-amp's input; how far ``inp`` and ``inn`` move from their working level near 43 mV once the loop
+has lost control was not simulated.
 
 7.3 Power-up and trim
 ---------------------
@@ -471,19 +546,20 @@ During the supply ramp the output is not valid: the step curve of section 6 show
 range before it settles at 0.6 V, and the ADC should discard samples until the supply is up and the output has
 settled. No figure of the power-up time from 0 V is measured; the settled level at 50 to 60 us is within the
 function row at every corner (run S). With the supply already present, the bias leaves its zero-current state
-and the output enters 15 mV of its level within 19.05 us at every corner and trim code (run S, start-up row,
+and the output enters 15 mV of its level within 19.75 us at every corner and trim code (run S, start-up row,
 slowest at code 0 and ``ss_cold``, where the DAC's gate line, about 14 pF, slews from vdd).
 
 The trim pins are static. The trim search (``make trim``, and the ``trim`` bench in runs S and M) measures the
-27 C offset and picks the code; one code moves the input-referred offset by 600 to 676 uV over the corners
-(run S), and the range from code 16 is at least +9.03 / -9.63 mV (``ss_cold``, run S). Over 200 samples the
-search left at most 305 uV at 27 C and trimmed no sample to an end code (run M).
+27 C offset and picks the code; one code moves the input-referred offset by 591 to 660 uV over the corners
+(run S), and the range from code 16 is at least +8.89 / -9.48 mV (``ss_cold``, run S). Over 200 samples the
+search left at most 318.5 uV at 27 C, the code held at 27 C drifted at most 130.3 uV at -40 and 105 C, and no
+sample trimmed to an end code (run M).
 
 8. Open items
 =============
 
-The items below are open in ``signoff/pending`` and are printed by CI. They bear on this datasheet as
-follows.
+The items below are open in ``signoff/pending`` and are printed by CI. Every row of the specification and every
+margin row is met at the five corners; the items bear on this datasheet as follows.
 
 .. list-table::
    :header-rows: 1
@@ -491,22 +567,25 @@ follows.
 
    * - Item
      - State
-   * - Op-amp headroom budget (schematic)
-     - Missed: -28.0 mV at ``fs_hot_lv`` and 48.8 mV at ``ff_hot_lv`` against 50 mV (run E), three recorded
-       attempts, none kept.
-   * - PSRR at 1 MHz, 40 dB stretch
-     - Missed at ``fs_hot_lv``: 35.2 dB (run S); met at the other corners.
-   * - Noise at 10 kHz, 50 nV/rtHz stretch
-     - Missed: 57.1 to 58.1 nV/rtHz over the corners, worst at code 0 (run S).
-   * - Pre-trim offset budget and open-loop gain budget
-     - The pre-trim sigma is 1409 uV against the plan's 1.0 mV (run S); no bench reads the open-loop gain at the
-       output's ends.
+   * - Headroom budget at the crossing ss, -40 C, 1.62 V with low resistors
+     - Missed on the schematic: the ``ib_dac`` leg's cascode (``xmc6``) keeps 38.3 mV against 50 mV where the
+       DAC's gate line sits lowest (the record *Corner crossings*, ``make crossings`` on commit 6604679). The
+       crossing is not a locked corner; the leg's unit and cascode share that room, and a narrower cascode
+       moves the miss to the unit at ff and sf, -40 C.
+   * - Balance of the folds' capacitance
+     - Finding of the layout: in Magic's extraction of the core, ``foldb`` has 263.5 fF to other nets against
+       157.7 fF for ``folda`` (run X's record), of which 102.5 fF to ``out`` beside Cc, and 23.3 against
+       12.4 fF to ``vdd`` (summed from the extracted core in run S's decks, which give the same totals). PSRR
+       at 1 MHz at ``fs_hot_lv``, code 0, is 43.7 dB with the core extracted (run S) against 43.8 dB on the
+       schematic (run X), so no row moves; not mended yet.
+   * - Ring ties of the op-amp
+     - The op-amp's tap-ring ties and device strips keep one via each and its in-ring supply tracks are
+       0.32 um met2; the supply straps, channel tracks and capacitor plates have via arrays.
    * - Sizing sheet's expected misses
-     - The damping seen from the inputs and the rising slew rate differ from ngspice (listed misses of the
-       sizing tests).
-   * - Netlist label of ``signoff``
-     - ``values.csv`` writes 'schematic' for a run with the extracted core; the records and ``doc/plots.py`` read
-       the decks' cell files instead.
+     - Three listed misses of the sizing tests against ngspice at tt with the simple mirror load: the damping
+       of the non-dominant pair seen from the inputs (0.28 against 0.066), the damping of the pair at
+       ``foldb`` (0.28 against 0.21; the sheet leaves out the mirror's pole at ``ya``), and the rising slew
+       rate (5.77 against 2.50 V/us, not analysed yet).
 
-Beyond that list, two behaviours of section 7.2 are not yet measured: the recovery from a shunt voltage past
-its range, and the input current while the output is held at a rail.
+Beyond that list, two behaviours of section 7.2 are not measured: the recovery from a shunt voltage past its
+range, and the input current while the output is held at a rail.
