@@ -470,8 +470,9 @@ yet.
      - The row dropped and the datasheet's open item corrected; the records rerun on a committed tree and
        each names its commit; the polarity test's bound is 1 mV, inside the sweep.
      - ``tests/test_circuit.py``; the records of ``doc/records/``
-     - The test passes at tt (``make test``, commit 6604679). The records name commit 6604679 with no
-       uncommitted changes.
+     - The test passes at tt (``make test`` in ``.ci/run``, 2026-12-25, commit bb481e6). The crossings and
+       Monte Carlo records name commit 6604679, the extraction record bcc4f26 and the model's records 4f83923,
+       each with no uncommitted changes (the three commits hold the same circuit, layout and benches).
 
 6. Cases of the plan's last steps
 =================================
