@@ -139,7 +139,9 @@ Four records longer than CI are kept under `doc/records/`, each naming its run: 
 corners (`make crossings`, on the schematic: every row met at the six crossings but the headroom budget at ss,
 -40 C, 1.62 V with low resistors, 38.3 mV, where the DAC's bias leg and its cascode share the room under the
 DAC's gate line; the smallest DAC step there is 540.7 uV, at ff, -40 C, 1.98 V), the trim search over 200
-mismatch samples (`make montecarlo`, on the extracted core) with the histogram `doc/offset_histogram.png`, each
+mismatch samples (`make montecarlo`, on the extracted core: pre-trim sigma 701 uV, trimmed offset at most
+318.5 uV, drift at most 130.3 uV, no sample past either limit and none trimmed to an end code) with the
+histogram `doc/offset_histogram.png`, each
 row's worst figure on the schematic beside the extracted core (`make extraction`, with the fold-to-trim
 coupling of the drawn DAC), and the records by the Verilog-A model fitted at the five corners (`make
 model-records`, `doc/records/model.md`: linearity over the shunt range, the output spectrum with a 1 MHz supply
