@@ -123,8 +123,8 @@ xmpc4  nd     pc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64
 xmpc5  nd     pc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sum diode, ptat plus ctat
-* The PTAT unit gives about 40 % of the sum at tt. That share makes the
-* DAC step, 2 Iu / gm1, flat within 600..625 uV over the four corners.
+* The PTAT unit gives about 40 % of the sum at tt. That share keeps the
+* DAC step, 2 Iu / gm1, within 591..660 uV over the five corners.
 xmps   nd     pg   vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnd1  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmnd2  nd     nd   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -8,7 +8,7 @@
 
 .subckt csa_opamp inp inn out folda foldb ib vdd vss
 
-* local biases, ib mirrored 1:1 (3.5 / 5.0 / 7.3 uA at ss_cold / tt / ff_hot)
+* local biases, ib mirrored 1:1 (3.7 / 5.2 / 7.7 uA at ss_cold / tt / ff_hot)
 xmpb   ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpn   vbn  ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnb   vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=7 l=18 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -27,7 +27,7 @@ xmnc   vcn  vcn  vss  vss  sky130_fd_pr__nfet_01v8 w=1.9 l=10 ad=0.551 as=0.551 
 * folds above a few MHz and lower the fold pole
 xcn    vcn  vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* tail, 19.9 uA at tt (13.7 ss_cold, 29.0 ff_hot)
+* tail, 19.8 uA at tt (13.2 ss_cold, 28.0 ff_hot)
 xm0    tail ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * input pair, four units a side, each in its own well tied to tail
@@ -42,10 +42,10 @@ xm1b2  foldb inp tail tail sky130_fd_pr__pfet_01v8 w=30 l=1.5 nf=2 ad=8.7 as=8.7
 xm1b3  foldb inp tail tail sky130_fd_pr__pfet_01v8 w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm1b4  foldb inp tail tail sky130_fd_pr__pfet_01v8 w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* folding sinks, 3.5 x ib (17.5 uA at tt)
+* folding sinks, 2.6 x ib (13.3 uA at tt)
 * Long and strongly inverted, so their flicker, the op-amp's largest noise
 * source, falls as 1/L^2. 18 um is near the kit's longest bin. The ratio to
-* the half tail leaves the load 3.6..5.5 uA over the corners.
+* the half tail leaves the load 2.0..4.7 uA over the corners.
 xm3a   folda vbn vss  vss  sky130_fd_pr__nfet_01v8 w=18 l=18 nf=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xm3b   foldb vbn vss  vss  sky130_fd_pr__nfet_01v8 w=18 l=18 nf=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
@@ -66,7 +66,7 @@ xm4b   x    vcn  foldb vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.
 xm5a   ya   ya   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm5b   x    ya   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* second stage, 38 uA at tt (29 ss_cold, 57 fs_hot_lv)
+* second stage, 41 uA at tt (32 ss_cold, 63 fs_hot_lv)
 * Low-Vt keeps x high enough at ss_cold. At 176 um M7 keeps 59 mV of room
 * with out at 1.4 V and 1.62 V at fs_hot_lv; wider, it lowers Vsg7 and
 * with it M5B's room.

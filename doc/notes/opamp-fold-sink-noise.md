@@ -31,7 +31,7 @@ Vdsat at the longer length). The change was not kept. With the devices fingered 
 
 With the load changed to a simple mirror (see the note "Op-amp load headroom at the fast-PMOS skew") the sinks
 went to 18/18 um, close to the kit's longest bin for nfet_01v8 (20 um; 27 um found no model), at a sink current
-of 3.5 x ib, and the input-pair units to 30/1.5 um (45 um2 a unit). With the core extracted the worst input
+of 2.6 x ib (13.3 uA at tt), and the input-pair units to 30/1.5 um (45 um2 a unit). With the core extracted the worst input
 noise over codes 0, 16 and 31 is 45.0..48.2 nV/rtHz over the five corners (README, run C). The sinks are still
 the largest source, 15.0 and 14.6 nV/rtHz each at fs_hot_lv, code 0 (see the note "Input noise rises at the trim
 end codes" for the run). In the sizing runs, which were not committed, pair units of 40/2 gave about 1 nV/rtHz
