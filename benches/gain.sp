@@ -18,7 +18,7 @@
 
 .param vdd=1.8
 vdd    vdd   0 dc {vdd}
-xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa
+xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa
 
 .control
 dc vsp -0.025 0.025 0.0125

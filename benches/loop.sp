@@ -24,8 +24,8 @@
 
 .param vdd=1.8 vac=1 iac=0
 vdd    vdd   0 dc {vdd}
-xbias  ib_amp ib_dac vdd 0 csa_bias
-xcore  inp inn outc ib_amp ib_dac trim0 trim1 trim2 trim3 trim4 vdd 0 csa_core
+xbias  ib_amp ib_dac en vdd 0 csa_bias
+xcore  inp inn outc ib_amp ib_dac trim0 trim1 trim2 trim3 trim4 en vdd 0 csa_core
 xnet   sp sn ref inp inn out 0 csa_network
 cwinp  inp 0 50f
 cwinn  inn 0 50f

@@ -40,7 +40,7 @@
 
 .param vdd=1.8
 vdd    vdd   0 dc {vdd}
-xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa
+xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa
 
 .ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.pc)={vdd} v(xdut.ib_amp)={vdd} v(xdut.ib_dac)={vdd}
 +   v(xdut.xbias.ng)=0 v(xdut.xbias.nd)=0 v(xdut.xbias.vcas)=0 v(xdut.xbias.d)=0

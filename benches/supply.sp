@@ -12,7 +12,7 @@
 
 .param vdd=1.8
 vdd    vdd   0 pwl(0 0 10u {vdd})
-xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa
+xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa
 
 .control
 tran 100n 80u

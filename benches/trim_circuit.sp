@@ -8,4 +8,4 @@
 .include drive.inc
 
 vdd    vdd   0 dc {vdd}
-xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa
+xdut   sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa

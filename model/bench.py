@@ -74,8 +74,8 @@ def loop_deck(header, netlist):
 .include "{ROOT / 'benches' / 'drive.inc'}"
 .param vac=1 iac=0
 vdd    vdd   0 dc {{vdd}}
-xbias  ib_amp ib_dac vdd 0 csa_bias
-xcore  inp inn outc ib_amp ib_dac {TRIM_PINS} vdd 0 csa_core
+xbias  ib_amp ib_dac en vdd 0 csa_bias
+xcore  inp inn outc ib_amp ib_dac {TRIM_PINS} en vdd 0 csa_core
 xnet   sp sn ref inp inn out 0 csa_network
 * the wire loads of the top cell
 cwinp  inp 0 50f
@@ -106,7 +106,7 @@ def closed_deck(header, netlist):
 .include "{ROOT / 'spice' / 'csa.spice'}"
 .include "{ROOT / 'benches' / 'drive.inc'}"
 vdd    vdd   0 dc {{vdd}} ac 0 pwl(0 0 10u {{vdd}})
-xdut   sp sn ref out {TRIM_PINS} vdd 0 csa
+xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
 .control
 set wr_singlescale
 set wr_vecnames
@@ -157,12 +157,12 @@ def model_deck(vdd, temp, parameters):
 .temp {temp:.6g}
 .model csa_va csa_model
 {values}
-.subckt csa sp sn ref out {TRIM_PINS} vdd vss
+.subckt csa sp sn ref out {TRIM_PINS} en vdd vss
 nva    sp sn ref out {TRIM_PINS} vdd vss csa_va
 .ends csa
 .include "{ROOT / 'benches' / 'drive.inc'}"
 vdd    vdd   0 dc {{vdd}} ac 0
-xdut   sp sn ref out {TRIM_PINS} vdd 0 csa
+xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
 .control
 pre_osdi {OSDI}
 set wr_singlescale

@@ -1,8 +1,26 @@
 * ---------------------------------------------------------------------------
-* csa_bias.spice  constant-gm beta-multiplier bias with start-up
+* csa_bias.spice  constant-gm beta-multiplier bias with start-up and shutdown
 * ---------------------------------------------------------------------------
+* en = 1 runs the bias; en = 0 stops every branch: the PMOS gate lines pg and
+* pc go to vdd, the NMOS lines ng, nd, vcas and d to vss, and the start-up
+* chain is cut at its gates with su held low, so xmst cannot fight the pull-up.
 
-.subckt csa_bias ib_amp ib_dac vdd vss
+.subckt csa_bias ib_amp ib_dac en vdd vss
+
+* shutdown: enb made here from the static pin
+xeninvp enb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static level, minimum size
+xeninvn enb   en   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* shutdown switches: L = 0.5 keeps their off leakage at 105 C far below the
+* branch currents they sit beside; each line is a diode or a 0.8 pF node, so
+* 1 um of width pulls it in well under a microsecond
+xsdpg   pg    en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ PTAT mirror off: every PMOS on pg stops
+xsdpc   pc    en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ CTAT mirror off
+xsdng   ng    enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ PTAT diode and the ib_amp units off
+xsdnd   nd    enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ sum diode and the ib_dac unit off
+xsdcas  vcas  enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ both cascodes off: ib_dac floats and keeps the DAC line's level
+xsdd    d     enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ CTAT follower xm2d off, so rc carries nothing
+xsdsu   su    enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ start-up device xmst held off
 
 * pmos mirror
 * W/L 16 a side keeps the diode's Vsg near 1.2 V at ss, -40 C, so the wide
@@ -61,11 +79,12 @@ xr4    r3     vss vss sky130_fd_pr__res_high_po w=1.41 l=12.4
 * The 80 um pull-up chain holds su at vdd while ng is low, so xmst pulls
 * pg down. Once the core runs, the sense unit xms sinks about 1 uA against
 * the chain's 0.09..0.24 uA, which holds su 6..16 mV above vss and leaves
-* xmst below 10 pA.
-xmu1   su     vss u1   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu2   u1     vss u2   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3   u2     vss u3   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu4   u3     vss vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* xmst below 10 pA. The chain's gates sit on enb: at vss when on, and at vdd
+* in shutdown, so the chain draws nothing.
+xmu1   su     enb u1   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmu2   u1     enb u2   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmu3   u2     enb u3   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmu4   u3     enb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xms    su     ng  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmst   pg     su  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -5,8 +5,17 @@
 * out to foldb, the source of the cascode under x: no path from vdd through
 * Cc to out, and no right-half-plane zero. Each nf is the finger count that
 * layout/csa_opamp.tcl draws, so the schematic bins its devices as drawn.
+* en = 0 shuts it down: the gate line ib and M7's gate x go to vdd, so no
+* PMOS source conducts, and out is pulled to vss.
 
-.subckt csa_opamp inp inn out folda foldb ib vdd vss
+.subckt csa_opamp inp inn out folda foldb ib en vdd vss
+
+* shutdown: enb made here from the static pin
+xeninvp enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static level, minimum size
+xeninvn enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdib   ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ gate line to vdd: tail, sinks' and cascode bias off
+xsdx    x    en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ M7 off; 0.5 um keeps its leakage into x (on) far below the load's uA
+xsdout  out  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ holds out at vss, some kOhm against M7's off leakage
 
 * local biases, ib mirrored 1:1 (3.7 / 5.2 / 7.7 uA at ss_cold / tt / ff_hot)
 xmpb   ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
