@@ -22,7 +22,7 @@ rref   refx  ref   50
 * network and op-amp
 xnet   sp    sn    ref   inp   innet outnet 0 csa_network
 vprobe out   outnet 0
-xoa    inp   inn   out   folda foldb ib    vdd   0  csa_opamp
+xoa    inp   inn   out   folda foldb ib    vdd   vdd   0  csa_opamp  $ en at vdd: on
 iib    ib    0     {ibias}
 cload  out   0     {load}
 iinj   0     foldb dc 0 ac 0

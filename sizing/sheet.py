@@ -21,7 +21,7 @@ NETWORK = ROOT / "spice" / "csa_network.spice"
 BENCH = ROOT / "sizing" / "openloop.spice"
 
 CELL = "csa_opamp"
-PORTS = ("inp", "inn", "out", "folda", "foldb", "ib", "vdd", "vss")
+PORTS = ("inp", "inn", "out", "folda", "foldb", "ib", "en", "vdd", "vss")
 RAILS = ("vdd", "vss")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 

@@ -13,7 +13,7 @@
 .param k_off=0 k_ga=0 k_gb=0 k_ps=0 k_fps=1meg k_r=1 k_l=1e-12 k_bias=18k
 .param k_w0=600u k_w1=1200u k_w2=2400u k_w3=4800u k_w4=9600u k_dac0=-9600u
 
-.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd vss
 rbias  vdd   vss  {k_bias}
 rinp   sp    vss  1g
 rinn   sn    vss  1g

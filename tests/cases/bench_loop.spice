@@ -13,13 +13,13 @@
 
 .param k_gm1=1m k_r1=1meg k_c1=159.15494p k_gm2=1m k_r2=2k k_c2=1e-21 k_ro=50k k_rl=50k k_beta=0.5 k_bias=18k
 
-.subckt csa_bias ib_amp ib_dac vdd vss
+.subckt csa_bias ib_amp ib_dac en vdd vss
 rbias  vdd   vss  {k_bias}
 ramp   ib_amp vss 1meg
 rdac   ib_dac vss 1meg
 .ends csa_bias
 
-.subckt csa_core inp inn out ib_amp ib_dac trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt csa_core inp inn out ib_amp ib_dac trim0 trim1 trim2 trim3 trim4 en vdd vss
 g1     vss   n1   inp  inn  {k_gm1}
 r1     n1    vss  {k_r1}
 c1     n1    vss  {k_c1}

@@ -10,7 +10,7 @@
 
 .param k_bias=18k
 
-.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd vss
 rbias  vdd   vss  {k_bias}
 rinp   sp    vss  1g
 rinn   sn    vss  1g

@@ -18,13 +18,13 @@
 .param k_gm1=1m k_r1=1meg k_c1=159.15494p k_gm2=1m k_r2=20k k_ro=50k k_rl=50k
 .param k_tilt=0 k_bow=0 k_beta=0.032258065 k_shift=0 k_bias=18k
 
-.subckt csa_bias ib_amp ib_dac vdd vss
+.subckt csa_bias ib_amp ib_dac en vdd vss
 rbias  vdd   vss  {k_bias}
 ramp   ib_amp vss 1meg
 rdac   ib_dac vss 1meg
 .ends csa_bias
 
-.subckt csa_core inp inn out ib_amp ib_dac trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt csa_core inp inn out ib_amp ib_dac trim0 trim1 trim2 trim3 trim4 en vdd vss
 b1     vss   n1   i = k_gm1 * (1 + k_tilt * (v(inp) - 0.9) / 0.025 - k_bow * ((v(inp) - 0.9) / 0.025) ** 2) * (v(inp) - v(inn))
 r1     n1    vss  {k_r1}
 c1     n1    vss  {k_c1}

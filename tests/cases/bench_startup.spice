@@ -14,7 +14,7 @@
 
 .param k_lsb=12m k_t0=30u k_t16=10u k_t31=40u k_bump=0 k_tb=60u k_w=8u k_drift=0 k_dead=0
 
-.subckt csa_bias ib_amp ib_dac vdd vss
+.subckt csa_bias ib_amp ib_dac en vdd vss
 rpg    pg    vdd  1meg
 rpc    pc    vdd  1meg
 rng    ng    vss  1meg
@@ -26,8 +26,8 @@ ramp   ib_amp vdd 1meg
 rdac   ib_dac vdd 1meg
 .ends csa_bias
 
-.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd vss
-xbias  ib_amp ib_dac vdd vss csa_bias
+.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd vss
+xbias  ib_amp ib_dac en vdd vss csa_bias
 bcode  code  vss  v = u(v(trim0) - 0.5*v(vdd)) + 2*u(v(trim1) - 0.5*v(vdd)) + 4*u(v(trim2) - 0.5*v(vdd)) + 8*u(v(trim3) - 0.5*v(vdd)) + 16*u(v(trim4) - 0.5*v(vdd))
 bt     tc    vss  v = v(code) < 8 ? k_t0 : (v(code) < 24 ? k_t16 : k_t31)
 bbump  tri   vss  v = v(code) > 8 && v(code) < 24 ? k_bump*max(0, 1 - abs(time - k_tb)/(k_w/2)) : 0

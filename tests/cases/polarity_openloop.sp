@@ -11,7 +11,7 @@ vdd    vdd   0 dc {vdd}
 iib    ib    0 dc 5u
 vinp   inp   0 dc 0.043
 vinn   inn   0 dc 0.043
-xamp   inp inn out folda foldb ib vdd 0 csa_opamp
+xamp   inp inn out folda foldb ib vdd vdd 0 csa_opamp
 cload  out   0 10p
 
 .control

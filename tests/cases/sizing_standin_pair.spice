@@ -8,7 +8,7 @@
 
 .param sa_gm1=150u sa_tail=20u sa_g4=300u sa_gm7=1.5m sa_cc=2p sa_cfold=0.2p sa_c1=1p sa_r1=10meg sa_r2=200k
 
-.subckt csa_opamp inp inn out folda foldb ib vdd vss
+.subckt csa_opamp inp inn out folda foldb ib en vdd vss
 bin   foldb vss i = min(max({sa_gm1} * (v(inp) - v(inn)), -{sa_tail}), {sa_tail})
 gfold x     foldb vss foldb {sa_g4}
 cfold foldb vss {sa_cfold}

@@ -7,7 +7,7 @@
 * standin_offset and standin_step in V, standin_drift in V/C, and
 * standin_supply, the current drawn from vdd, in A.
 
-.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt csa sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd vss
 
 * code from the pins
 bcode code vss v = u(v(trim0, vss) - v(vdd, vss) / 2) + 2 * u(v(trim1, vss) - v(vdd, vss) / 2)
