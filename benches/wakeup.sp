@@ -10,10 +10,11 @@
 * The settled value is out at 130 us, taken only if it has settled (within
 * 1 mV over the last 20 us) and lies in 0.3..1.5 V; else the case reads the
 * whole window, 80 us, which fails the rows. The wake-up time is the last
-* exit of out from 15 mV of the settled value after the en edge, less the
-* edge's time; wake_us is the worst of the warm and cold cases over the three
-* codes. wake_ramp_us is the ramp case's time from the end of the supply
-* ramp (10 us), and reads the window (80 us) when it does not start.
+* exit of out from 15 mV of the settled value, less the edge's time, and 0
+* if out was already inside by then (t_in is preset to -1, so a search that
+* finds no exit reads 0 too); wake_us is the worst of the warm and cold cases
+* over the three codes. wake_ramp_us is the ramp case's time from the end of
+* the supply ramp (10 us), and reads the window (80 us) when it does not start.
 
 .include ../spice/csa_bias.spice
 .include ../spice/csa_core.spice
@@ -82,9 +83,7 @@ while k lt 3
     meas tran t_in when err=0.015 cross=last
     let t_wake = window
     if live eq 1
-      if t_in gt edge
-        let t_wake = t_in - edge
-      end
+      let t_wake = max(t_in - edge, 0)
     end
     if m eq 0
       let warm[k] = t_wake
