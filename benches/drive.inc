@@ -5,11 +5,11 @@
 * ref is 0.9 V through 50 Ohm. The trim pins are static levels of {code},
 * and en is a static level of {en} (1 runs the amplifier, 0 shuts it down).
 * en follows vdd, as a pin tied to the rail would, steps from en0 to en at
-* ten (seconds) and back to en0 at ten2, each with a 10 ns edge; en0 = en by
-* default, so it is static.
+* ten (seconds) and back to en0 at ten2, each edge tedge long (10 ns); en0 =
+* en by default, so it is static.
 * out carries the 10 pF ADC input.
 
-.param code=16 vsh=0 en=1 en0=1 ten=1 ten2=1
+.param code=16 vsh=0 en=1 en0=1 ten=1 ten2=1 tedge=10n
 
 * shunt and reference through 50 Ohm
 vsp    vsp   0 dc {vsh/2}
@@ -27,7 +27,7 @@ vtrim3 trim3 0 dc {vdd*(floor(code/8)  - 2*floor(code/16))}
 vtrim4 trim4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * enable pin
-ben    en    0 v = v(vdd) * (en0 + (en - en0) * (min(max((time - ten) / 10n, 0), 1) - min(max((time - ten2) / 10n, 0), 1)))
+ben    en    0 v = v(vdd) * (en0 + (en - en0) * (min(max((time - ten) / tedge, 0), 1) - min(max((time - ten2) / tedge, 0), 1)))
 
 * ADC input
 cload  out   0 10p

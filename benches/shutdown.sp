@@ -13,6 +13,10 @@
 *      points. In the off state every line is pulled by a switch or left to
 *      leakage, with no self-biased loop, so any solution the operating point
 *      finds is a leakage state; it spreads the figure over all 32 codes.
+*   D. the pin's threshold: en ramps from 0 to vdd over 20 us from 20 us,
+*      and en_threshold_pct is en, in % of vdd, where the bias's enable
+*      inverter output enb crosses vdd/2 (the core's two enable inverters are
+*      the same devices).
 * idd_off_ua is the largest supply current of A, B and C; out_off_mv the
 * largest |out| over the same; iin_off_na the largest current into the
 * network's positive side, |i(sp) + i(ref)|, that does not leave it by sp or
@@ -114,6 +118,19 @@ while c lt 32
   end
   let c = c + 1
 end
+* D: en's threshold on a slow ramp
+alterparam code = 16
+alterparam vsh = 0
+alterparam en0 = 0
+alterparam en = 1
+alterparam ten = 20u
+alterparam tedge = 20u
+reset
+tran 50n 45u
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran t_thr when v(xdut.xbias.enb)=half fall=1
+meas tran en_thr find v(en) at=t_thr
+let en_threshold_pct = en_thr / (2 * half) * 100
 let idd_off_poweron_ua = idd_a * 1e6
 let idd_off_powerup_ua = idd_b * 1e6
 let idd_off_codes_ua = idd_c * 1e6
@@ -123,6 +140,6 @@ if dead eq 1
 end
 let out_off_mv = out_max * 1000
 let iin_off_na = iin_max * 1e9
-print idd_off_ua idd_off_poweron_ua idd_off_powerup_ua idd_off_codes_ua out_off_mv iin_off_na dead
+print idd_off_ua idd_off_poweron_ua idd_off_powerup_ua idd_off_codes_ua out_off_mv iin_off_na dead en_threshold_pct
 .endc
 .end
