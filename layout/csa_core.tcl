@@ -5,8 +5,9 @@
 # channel. The blocks' facing pins are met3 pads on the channel's edges;
 # each net crossing the channel rises on met3 and runs along it on its own
 # met2 track, the supplies on 2 um tracks. Every port of the core is a pad
-# on the core's outer edge: the op-amp's north pins, the DAC's trim pins on
-# its south edge, and ib_dac at the west end of its track.
+# on the core's outer edge: the op-amp's north pins, the DAC's trim and en
+# pins on its south edge, and ib_dac at the west end of its track. The DAC
+# brings en up to its north edge for the op-amp.
 
 set ::csa_core_build 1
 source layout/csa_trimdac.tcl
@@ -14,7 +15,7 @@ source layout/csa_opamp.tcl
 
 namespace eval core {
     # channel tracks, bottom up: net and width
-    variable tracks {ib_dac 0.4 foldb 0.4 folda 0.4 vss 2.0 vdd 2.0}
+    variable tracks {en 0.4 ib_dac 0.4 foldb 0.4 folda 0.4 vss 2.0 vdd 2.0}
     variable space  0.6
     variable pads   {}
 }
@@ -88,8 +89,8 @@ proc core::draw {} {
 
     csa_trimdac_draw
     csa_opamp_draw
-    set dac [pins csa_trimdac {folda foldb ib vdd vss trim0 trim1 trim2 trim3 trim4}]
-    set amp [pins csa_opamp {folda foldb vdd vss inp inn out ib vdd_top vss_top}]
+    set dac [pins csa_trimdac {folda foldb ib vdd vss trim0 trim1 trim2 trim3 trim4 en en_north}]
+    set amp [pins csa_opamp {folda foldb vdd vss inp inn out ib vdd_top vss_top en}]
 
     # channel tracks
     lassign [dict get $dac bbox] - - dright dtop
@@ -119,8 +120,8 @@ proc core::draw {} {
     pad ib_dac 0.3 $yt(ib_dac)
 
     # nets shared by both blocks; an op-amp riser must not meet a DAC riser
-    foreach net {folda foldb vss vdd} {
-        lassign [dict get $dac $net] xd yd
+    foreach net {en folda foldb vss vdd} {
+        lassign [dict get $dac [expr {$net eq "en" ? "en_north" : $net}]] xd yd
         lassign [dict get $amp $net] xa ya
         lappend risers [list $net $xd $yd $yt($net) $wt($net)] \
             [list $net [expr {$xa + $ox}] $yt($net) [expr {$ya + $oy}] $wt($net)]
@@ -144,7 +145,7 @@ proc core::draw {} {
         lassign [dict get $amp $pin] x y
         pad $net [expr {$x + $ox}] [expr {$y + $oy}] $w $h
     }
-    foreach net {trim0 trim1 trim2 trim3 trim4} {
+    foreach net {trim0 trim1 trim2 trim3 trim4 en} {
         lassign [dict get $dac $net] x y
         pad $net $x $y
     }

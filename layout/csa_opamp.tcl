@@ -238,7 +238,7 @@ proc opamp::draw {} {
     # bundle columns: e takes the west (n-device) stack's tracks from the
     # west, w the east stack's from the east; a net on both sides has a
     # column in each, joined by a link under the bundle
-    set half(e) {vss vbn vb8 vcn ib out tail ya x folda foldb vdd}
+    set half(e) {en enb vss vbn vb8 vcn ib out tail ya x folda foldb vdd}
     set half(w) {folda foldb ya x tail inp inn vdd}
     set links {ya x tail folda foldb}
     set supply {vdd vss}
@@ -260,7 +260,10 @@ proc opamp::draw {} {
     set a {folda ya folda ya folda}
     set b {foldb x foldb x foldb}
     set g4 {vcn vcn vcn vcn}
-    set r2 [list {xm4d1 n 8 1 1 {vss vss} {vss}} \
+    # the en inverter's n half and the output pull-down at the west end
+    set r2 [list {xeninvn n 0.42 0.15 1 {enb vss} {en}} \
+        {xsdout n 2 0.5 1 {out vss} {enb}} \
+        {xm4d1 n 8 1 1 {vss vss} {vss}} \
         [list xm4a1 n 8 1 4 $a $g4] [list xm4b1 n 8 1 4 $b $g4] \
         [list xm4b2 n 8 1 4 $b $g4] [list xm4a2 n 8 1 4 $a $g4] \
         {xm4d2 n 8 1 1 {vss vss} {vss}} \
@@ -270,8 +273,13 @@ proc opamp::draw {} {
         {xmn8d n 2   1  1 {vb8 vss} {vb8}}]
     set y2 [expr {$ys1 + $gp}]
     set ys2 [group e vss [expr {$xe - [rowwidth $r2]}] $y2 [list $r2]]
-    # tail and local bias mirrors share ib, a dummy finger at each end; M7
-    set r3 {{xmb p 2 1 18 {vdd vdd tail vdd tail vdd ib vdd vbn vdd tail vdd tail vdd vb8 vdd vcn vdd vdd}
+    # tail and local bias mirrors share ib, a dummy finger at each end; M7;
+    # at the west end the en inverter's p half and the switches that lift
+    # ib and x to vdd in shutdown
+    set r3 {{xeninvp p 0.42 0.15 1 {enb vdd} {en}}
+            {xsdib p 1 0.5 1 {ib vdd} {en}}
+            {xsdx p 1 0.5 1 {x vdd} {en}}
+            {xmb p 2 1 18 {vdd vdd tail vdd tail vdd ib vdd vbn vdd tail vdd tail vdd vb8 vdd vcn vdd vdd}
                           {vdd ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
             {xm7 pl 17.6 1 10 {vdd out vdd out vdd out vdd out vdd out vdd} {x x x x x x x x x x}}}
     set y3 [expr {$ys2 + $gp}]
@@ -350,7 +358,7 @@ proc opamp::draw {} {
     set top -1e9
     foreach rg $ring { set top [expr {max($top, [lindex $rg 4])}] }
     set ytop [expr {$top + 1.6}]
-    foreach {n s edge} {folda e s foldb e s vss e s vdd e s inp w n inn w n out e n ib e n vss e n vdd w n} {
+    foreach {n s edge} {en e s folda e s foldb e s vss e s vdd e s inp w n inn w n out e n ib e n vss e n vdd w n} {
         set c [dict get $cols $s $n]
         set wc [dict get $cwid $s $n]
         set h [expr {$wc > 1.0 ? 2.0 : 0.8}]

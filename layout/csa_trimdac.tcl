@@ -28,22 +28,30 @@ namespace eval csa_trimdac {
     # those diffusions carry met1 only under the stack (viadrn 40).
     variable bus
     array set bus [list \
-        vdd 0.325 vss 2 trim0 4 trimb0 6 trim1 8 trimb1 10 trim2 12 trimb2 14 \
-        trim3 16 trimb3 18 trim4 20 trimb4 22 ib 24 \
+        vdd 0.325 enb 2 selb0 4 sela0 6 selb1 8 sela1 10 selb2 12 sela2 14 \
+        selb3 16 sela3 18 selb4 20 sela4 22 ib 24 \
         folda [expr {$xp - 0.94}] foldb [expr {$xp + 0.94}]]
 
     # tracks
     variable north {ib 78.4 folda 78.9 foldb 79.4}
-    variable south {vss -2.6 trim0 -3.1 trimb0 -3.6 trim1 -4.1 trimb1 -4.6
-        trim2 -5.1 trimb2 -5.6 trim3 -6.1 trimb3 -6.6 trim4 -7.1 trimb4 -7.6}
+    variable south {enb -2.6 selb0 -3.1 sela0 -3.6 selb1 -4.1 sela1 -4.6
+        selb2 -5.1 sela2 -5.6 selb3 -6.1 sela3 -6.6 selb4 -7.1 sela4 -7.6}
 
     # rings (centre lines); their east sides follow the edge column
     variable nring {-1.2 -1.2 226.16 76.8}
     variable pring {-3.5 -15.3 228.46 80.8}
 
-    # inverters
+    # logic row: p devices over n devices, a column of each gate's pair
+    # 2.4 um apart; a bit's slice holds the NAND for selb, the inverter, the
+    # trim pin's diode and the NAND for sela. Slices stand where no column
+    # bus comes down, so bits 3 and 4 sit east of the first active column's.
     variable yp -9.8
     variable yn -13.0
+    variable pitch 2.4
+    variable xen 1.0
+    variable slices {6.0 20.4 34.8 76.0 90.4}
+    # en rises to the block's north edge in the west dummy column
+    variable xenn 30.0
 
     # block offset
     variable ox 4.075
@@ -99,6 +107,19 @@ proc csa_trimdac::via3 {x y} {
     sq via3 $x $y 0.32
 }
 
+# via on a minimum-length device's contact, narrow across the gate
+proc csa_trimdac::vsd {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    sq via1 $x $y 0.26
+}
+
+# met1 to met3
+proc csa_trimdac::stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
 # kit device with its origin at x y
 proc csa_trimdac::dev {name gen x y args} {
     variable ox
@@ -111,6 +132,34 @@ proc csa_trimdac::dev {name gen x y args} {
     getcell $def child 0 0 parent [expr {$x + $ox}]um [expr {$y + $oy}]um
     identify $name
     select clear
+}
+
+# logic column: p device at yp over n device at yn on one gate; d = 1
+# puts the drains west, -1 east; the p source is tied to its ring, the n
+# source when tien is 1; each ring is tied, the p ring by a stub to the
+# row's bar, the n ring down to the substrate ring
+proc csa_trimdac::col {np nn x d tien} {
+    variable yp
+    variable yn
+    variable pring
+    set ys [expr {[lindex $pring 1] + 0.135}]
+    dev $np sky130_fd_pr__pfet_01v8 $x $yp w 0.42 l 0.15 nf 1
+    dev $nn sky130_fd_pr__nfet_01v8 $x $yn w 0.42 l 0.15 nf 1
+    set s1 [expr {$x + 0.135 * $d}]
+    set s2 [expr {$x + 0.875 * $d}]
+    rect li $s1 [expr {$yp - 0.085}] $s2 [expr {$yp + 0.085}]
+    if {$tien} { rect li $s1 [expr {$yn - 0.085}] $s2 [expr {$yn + 0.085}] }
+    # spare gate pads to minimum area
+    rect m1 [expr {$x - 0.145}] [expr {$yp + 0.415}] [expr {$x + 0.145}] [expr {$yp + 0.75}]
+    rect m1 [expr {$x - 0.145}] [expr {$yn - 0.7}] [expr {$x + 0.145}] [expr {$yn - 0.37}]
+    # ring ties
+    set xt [expr {$x + 0.5 * $d}]
+    mcon $xt [expr {$yp + 1.04}]
+    rect m1 [expr {$xt - 0.175}] [expr {$yp + 1.04}] [expr {$xt + 0.175}] [expr {$yp + 1.44}]
+    mcon $xt [expr {$yn - 0.995}]
+    rect m1 [expr {$xt - 0.16}] $ys [expr {$xt + 0.16}] [expr {$yn - 0.995}]
+    # gate strip between the two
+    rect m1 [expr {$x - 0.145}] [expr {$yn + 0.5}] [expr {$x + 0.145}] [expr {$yp - 0.5}]
 }
 
 # tap ring on a centre-line rectangle
@@ -283,9 +332,9 @@ proc csa_trimdac_draw {} {
                 # lane nets: a sela selb b
                 switch -- $t {
                     D {set nets {vdd vdd vdd vdd}}
-                    R {set nets {ib vss vdd ib}}
-                    O {set nets {folda vdd vss foldb}}
-                    default {set nets [list folda trimb$t trim$t foldb]}
+                    R {set nets {ib enb vdd ib}}
+                    O {set nets {folda vdd enb foldb}}
+                    default {set nets [list folda sela$t selb$t foldb]}
                 }
                 # a fold bus drops straight onto its diffusion; other nets
                 # reach a and b through a drop and a lane
@@ -402,55 +451,109 @@ proc csa_trimdac_draw {} {
         rect m2 [expr {$cx + 7.87}] 76.2 [expr {$cx + 8.13}] $vn
         via1 [expr {$cx + 8.0}] $vn
 
-        # --- bit inverters
+        # --- logic row
         array set south_at $south
         set ys [expr {$py1 + 0.135}]
+        set yg [expr {($yp + $yn) / 2.0 - 0.1}]
+        set last [expr {[lindex $slices end] + 5 * $pitch}]
+
+        # en: pin, diode, inverter to the enb track, line along the row and
+        # up to the north pin
+        set x $xen
+        col eninvp eninvn $x 1 1
+        vsd [expr {$x - 0.22}] $yp
+        vsd [expr {$x - 0.22}] $yn
+        set yt $south_at(enb)
+        rect m2 [expr {$x - 0.35}] [expr {$yn - 0.16}] [expr {$x - 0.09}] $yt
+        via1 [expr {$x - 0.22}] $yt
+        rect m1 [expr {$x - 0.38}] [expr {$yt - 0.13}] [expr {$c3 + $bus(enb) + 0.16}] [expr {$yt + 0.13}]
+        via1 [expr {$x + 0.5}] [expr {$yp + 1.44}]
+        rect m2 [expr {$x + 0.37}] [expr {$yp + 1.44}] [expr {$x + 0.63}] $vs
+        via1 [expr {$x + 0.5}] $vs
+        rect m1 [expr {$x - 0.145}] [expr {$yg - 0.13}] [expr {$x + 1.46}] [expr {$yg + 0.13}]
+        set xg [expr {$x + 1.3}]
+        stack $xg $yg
+        pin en $xg -16.6
+        rect m3 [expr {$xg - 0.2}] -16.6 [expr {$xg + 0.2}] $yg
+        set xd [expr {$x + 2.7}]
+        dev danten sky130_fd_pr__diode_pw2nd_05v5 $xd $yn w 0.45 l 0.45
+        stack $xd $yn
+        rect m3 [expr {$xg - 0.2}] [expr {$yn - 0.2}] [expr {$xd + 0.17}] [expr {$yn + 0.2}]
+        rect m3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$last + 1.5}] [expr {$yg + 0.2}]
+        rect m3 [expr {$xenn - 0.2}] $yg [expr {$xenn + 0.2}] 81.9
+        via2 $xenn 81.9
+        sq m3 $xenn 81.9 0.6
+        set ::pin_at(csa_trimdac,en_north) [list [expr {$xenn + $ox}] [expr {81.9 + $oy}]]
+
+        # bits
         for {set k 0} {$k < 5} {incr k} {
-            set x [expr {4 + 6 * $k}]
-            dev invp$k sky130_fd_pr__pfet_01v8 $x $yp w 0.42 l 0.15 nf 1
-            dev invn$k sky130_fd_pr__nfet_01v8 $x $yn w 0.42 l 0.15 nf 1
-            # sources to the rings
-            rect li [expr {$x + 0.135}] [expr {$yp - 0.085}] [expr {$x + 0.875}] [expr {$yp + 0.085}]
-            rect li [expr {$x + 0.135}] [expr {$yn - 0.085}] [expr {$x + 0.875}] [expr {$yn + 0.085}]
-            # spare gate pads to minimum area
-            rect m1 [expr {$x - 0.145}] [expr {$yp + 0.415}] [expr {$x + 0.145}] [expr {$yp + 0.75}]
-            rect m1 [expr {$x - 0.145}] [expr {$yn - 0.7}] [expr {$x + 0.145}] [expr {$yn - 0.37}]
-            # p ring to vdd
-            mcon [expr {$x + 0.5}] [expr {$yp + 1.04}]
-            rect m1 [expr {$x + 0.34}] [expr {$yp + 1.04}] [expr {$x + 0.66}] [expr {$yp + 1.44}]
-            via1 [expr {$x + 0.5}] [expr {$yp + 1.44}]
-            rect m2 [expr {$x + 0.37}] [expr {$yp + 1.44}] [expr {$x + 0.63}] $vs
-            via1 [expr {$x + 0.5}] $vs
-            # n ring to vss
-            mcon [expr {$x + 0.5}] [expr {$yn - 0.995}]
-            rect m1 [expr {$x + 0.34}] $ys [expr {$x + 0.66}] [expr {$yn - 0.995}]
-            # gates
-            rect m1 [expr {$x - 0.145}] [expr {$yn + 0.5}] [expr {$x + 0.145}] [expr {$yp - 0.5}]
-            set yg [expr {($yp + $yn) / 2.0 - 0.1}]
-            rect m1 [expr {$x - 0.145}] [expr {$yg - 0.13}] [expr {$x + 1.46}] [expr {$yg + 0.13}]
-            via1 [expr {$x + 1.3}] $yg
-            # trim: pin, gates, track
-            set yt $south_at(trim$k)
-            rect m2 [expr {$x + 1.17}] -16.6 [expr {$x + 1.43}] $yt
-            via1 [expr {$x + 1.3}] $yt
-            rect m1 [expr {$x + 1.14}] [expr {$yt - 0.13}] [expr {$c3 + $bus(trim$k) + 0.16}] [expr {$yt + 0.13}]
-            pin trim$k [expr {$x + 1.3}] -16.6
-            # antenna diode on the pin's riser
-            set xd [expr {$x + 3.2}]
+            set xa [lindex $slices $k]
+            set xb [expr {$xa + $pitch}]
+            set xc [expr {$xa + 2 * $pitch}]
+            set xe [expr {$xa + 4 * $pitch}]
+            set xf [expr {$xa + 5 * $pitch}]
+            set xd [expr {$xc + 2.7}]
+            # nets: selb on the west pair, sela on the east pair, each NAND's
+            # series node beside its output's drains
+            col nbp${k}b nbn${k}b $xa -1 1
+            col nbp${k}a nbn${k}a $xb -1 0
+            col invp$k invn$k $xc 1 1
+            col nap${k}a nan${k}a $xe 1 0
+            col nap${k}b nan${k}b $xf 1 1
+            # selb: drains, series node nb, riser to its track
+            foreach xx [list $xa $xb] { vsd [expr {$xx + 0.22}] $yp }
+            vsd [expr {$xa + 0.22}] $yn
+            vsd [expr {$xb + 0.22}] $yn
+            vsd [expr {$xb - 0.22}] $yn
+            rect m2 [expr {$xa + 0.09}] [expr {$yp - 0.13}] [expr {$xb + 0.35}] [expr {$yp + 0.13}]
+            rect m2 [expr {$xa + 0.09}] [expr {$yn - 0.13}] [expr {$xb - 0.09}] [expr {$yn + 0.13}]
+            set yt $south_at(selb$k)
+            rect m2 [expr {$xb + 0.09}] [expr {$yn - 0.16}] [expr {$xb + 0.35}] $yt
+            via1 [expr {$xb + 0.22}] $yt
+            rect m1 [expr {min($xb + 0.06, $c1 + $bus(selb$k) - 0.16)}] [expr {$yt - 0.13}] \
+                   [expr {$c3 + $bus(selb$k) + 0.16}] [expr {$yt + 0.13}]
+            # sela: drains, series node na, riser to its track
+            foreach xx [list $xe $xf] { vsd [expr {$xx - 0.22}] $yp }
+            vsd [expr {$xe - 0.22}] $yn
+            vsd [expr {$xe + 0.22}] $yn
+            vsd [expr {$xf - 0.22}] $yn
+            rect m2 [expr {$xe - 0.35}] [expr {$yp - 0.13}] [expr {$xf - 0.09}] [expr {$yp + 0.13}]
+            rect m2 [expr {$xe + 0.09}] [expr {$yn - 0.13}] [expr {$xf - 0.09}] [expr {$yn + 0.13}]
+            set yt $south_at(sela$k)
+            rect m2 [expr {$xe - 0.35}] [expr {$yn - 0.16}] [expr {$xe - 0.09}] $yt
+            via1 [expr {$xe - 0.22}] $yt
+            rect m1 [expr {min($xe - 0.38, $c1 + $bus(sela$k) - 0.16)}] [expr {$yt - 0.13}] \
+                   [expr {$c3 + $bus(sela$k) + 0.16}] [expr {$yt + 0.13}]
+            # trimb: inverter drains to the selb NAND's gate
+            vsd [expr {$xc - 0.22}] $yp
+            vsd [expr {$xc - 0.22}] $yn
+            rect m2 [expr {$xc - 0.35}] [expr {$yn - 0.16}] [expr {$xc - 0.09}] [expr {$yp + 0.16}]
+            rect m1 [expr {$xb - 0.145}] [expr {$yg - 0.13}] [expr {$xb + 1.46}] [expr {$yg + 0.13}]
+            via1 [expr {$xb + 1.3}] $yg
+            rect m2 [expr {$xb + 1.14}] [expr {$yg - 0.13}] [expr {$xc - 0.09}] [expr {$yg + 0.13}]
+            # trim: pin, diode, gates of the inverter and the sela NAND
+            rect m1 [expr {$xc - 0.145}] [expr {$yg - 0.13}] [expr {$xe + 0.145}] [expr {$yg + 0.13}]
+            set xg [expr {$xc + 1.3}]
+            via1 $xg $yg
+            rect m2 [expr {$xg - 0.13}] -16.6 [expr {$xg + 0.13}] $yg
+            pin trim$k $xg -16.6
             dev dant$k sky130_fd_pr__diode_pw2nd_05v5 $xd $yn w 0.45 l 0.45
             via1 $xd $yn
-            rect m2 [expr {$x + 1.17}] [expr {$yn - 0.13}] [expr {$xd + 0.13}] [expr {$yn + 0.13}]
-            # trimb: drains, track
-            set yt $south_at(trimb$k)
-            via1 [expr {$x - 0.22}] $yn
-            via1 [expr {$x - 0.22}] $yp
-            rect m2 [expr {$x - 0.35}] $yn [expr {$x - 0.09}] $yt
-            via1 [expr {$x - 0.22}] $yt
-            rect m1 [expr {$x - 0.38}] [expr {$yt - 0.13}] [expr {$c3 + $bus(trimb$k) + 0.16}] [expr {$yt + 0.13}]
+            rect m2 [expr {$xg - 0.13}] [expr {$yn - 0.13}] [expr {$xd + 0.13}] [expr {$yn + 0.13}]
+            # en: gates of both NANDs' lower devices up to the line
+            foreach xx [list $xa $xf] {
+                rect m1 [expr {$xx - 0.145}] [expr {$yg - 0.13}] [expr {$xx + 1.46}] [expr {$yg + 0.13}]
+                stack [expr {$xx + 1.3}] $yg
+            }
+            # p rings joined over the row, one riser to the n-ring
+            rect m1 [expr {$xa - 0.66}] [expr {$yp + 1.31}] [expr {$xf + 0.66}] [expr {$yp + 1.57}]
+            via1 $xd [expr {$yp + 1.44}]
+            rect m2 [expr {$xd - 0.13}] [expr {$yp + 1.44}] [expr {$xd + 0.13}] $vs
+            via1 $xd $vs
         }
-        # vss track to the ring
-        set yt $south_at(vss)
-        rect m1 [expr {$c1 + $bus(vss) - 0.16}] [expr {$yt - 0.13}] [expr {$px2 + 0.2}] [expr {$yt + 0.13}]
+        # one n-well under each run of p devices
+        rect nwell [expr {$xen - 1.055}] [expr {$yp - 1.305}] [expr {[lindex $slices 2] + 5 * $pitch + 1.055}] [expr {$yp + 1.305}]
+        rect nwell [expr {[lindex $slices 3] - 1.055}] [expr {$yp - 1.305}] [expr {$last + 1.055}] [expr {$yp + 1.305}]
     }
 }
 
