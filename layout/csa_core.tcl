@@ -139,7 +139,7 @@ proc core::draw {} {
         }
     }
 
-    # ports of the core on the op-amp's north pins and the DAC's trim pins
+    # ports of the core on the op-amp's north pins and the DAC's trim and en pins
     foreach {net pin w h} {inp inp 0.4 0.8 inn inn 0.4 0.8 out out 0.4 0.8 ib_amp ib 0.4 0.8
                            vdd vdd_top 2.0 2.0 vss vss_top 2.0 2.0} {
         lassign [dict get $amp $pin] x y
