@@ -17,7 +17,7 @@ from records.crossings import BUDGETS, RecordError, Row, commit, load, netlist_o
 # signoff run signoff/csa_core.toml writes the core's extraction here, with the schematic's net names
 CORE = "build/signoff/csa_core/netlists/csa_core.spice"
 FOLDS = ("folda", "foldb")
-TRIM = re.compile(r"(?:^|_)trimb?[0-9]+$")
+TRIM = re.compile(r"(?:^|_)(?:trimb?|sela|selb)[0-9]+$")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18}
 VALUE = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?f?$", re.IGNORECASE)
@@ -104,7 +104,7 @@ def capacitors(text, where, cell="csa_core"):
 
 
 def folds(caps, where):
-    """fold -> (fF to the trim and trimb nets, fF to every other net)."""
+    """fold -> (fF to the trim, trimb, sela and selb nets, fF to every other net)."""
     figures = {}
     for fold in FOLDS:
         trim = total = 0.0
@@ -144,11 +144,11 @@ def fold_page(figures, core):
         "## Fold lanes",
         "",
         f"From the core's extraction with the schematic's net names, `{core}`, the same extraction as the "
-        f"extracted runs simulated. The first column sums the capacitors between each fold and any trim or trimb "
-        f"net; the second is the fold's whole extracted capacitance to other nets (Cc's MIM capacitor is a device, "
-        f"not counted).",
+        f"extracted runs simulated. The first column sums the capacitors between each fold and any trim, trimb, "
+        f"sela or selb net (the DAC's static lines); the second is the fold's whole extracted capacitance to "
+        f"other nets (Cc's MIM capacitor is a device, not counted).",
         "",
-        "| fold | to trim and trimb nets | to all other nets |",
+        "| fold | to trim and select nets | to all other nets |",
         "|---|---|---|",
         f"| folda | {trim_a:.2f} fF | {total_a:.1f} fF |",
         f"| foldb | {trim_b:.2f} fF | {total_b:.1f} fF |",

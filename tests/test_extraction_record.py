@@ -142,6 +142,13 @@ def test_fold_figures_known_answer():
     assert found["foldb"] == (pytest.approx(0.5), pytest.approx(9.5))
 
 
+def test_fold_figures_count_select_lines():
+    found = figures("extraction_core_select.spice")
+    # sela and selb lines count, as trim lines do; en and xdac_selector do not
+    assert found["folda"] == (pytest.approx(2.75), pytest.approx(8.75))
+    assert found["foldb"] == (pytest.approx(0.25), pytest.approx(4.25))
+
+
 def test_values_with_and_without_suffix():
     assert extraction.farads("2.5f", "x") == pytest.approx(2.5e-15)
     assert extraction.farads("1.5e-16", "x") == pytest.approx(1.5e-16)
