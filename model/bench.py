@@ -1,21 +1,19 @@
 # ------------------------------------------------------------------------------
-# bench.py  the model bench: fit model/csa.va at signoff's corner from block
-#           simulations of the transistors, then compare closed-loop bandwidth
+# bench.py  fit model/csa.va at the corner and compare it with the transistors
 # ------------------------------------------------------------------------------
-# A command bench of signoff (signoff/csa.toml, bench `model`): it includes
-# $SIGNOFF_HEADER and $SIGNOFF_NETLIST (csa_bias, csa_core, csa_network at the
-# corner) in its decks and works in $SIGNOFF_DIR.
+# A command bench of signoff (signoff/csa.toml, bench `model`). Its decks
+# include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (csa_bias, csa_core and
+# csa_network at the corner) and run in $SIGNOFF_DIR; the transistors' decks
+# are run here, every time, and nothing is read from another bench.
 #
-#   1. loop deck: the leaf cells in the gain-of-20 loop, broken between the
-#      core's out and the network's out, two AC injections (Tian) -> T(f),
-#      fitted to t0, fp1, f0, zeta; a0 = t0 / beta, gbw = a0 fp1.
-#   2. closed deck: the top cell `csa` in the ac bench's drive (50 Ohm sources,
-#      10 pF): idle supply current from a transient after a supply ramp; out at
-#      codes 0, 16, 31 -> offset at code 16 and the DAC step; one network leg
-#      -> rin and ratio; supply to out at 100 Hz and 1 MHz -> the supply path;
-#      shunt to out -> the transistors' bandwidth (never used by the fit).
-#   3. model deck: model/csa.va (build/model/csa.osdi) in the same circuit ->
-#      the model's bandwidth, its PSRR at 1 MHz and curve_model_ac.txt.
+#   loop     the gain-of-20 loop broken at out (Tian) -> a0, gbw, f0, zeta
+#   closed   the top cell in the ac bench's drive -> idle current, offset and
+#            DAC step, the network, the off current and pull-down (en low),
+#            shunt to out (bandwidth), supply to out (the supply path)
+#   swing    out against the shunt past both rails -> vsat_lo, vsat_hi, vknee
+#   time     power-up and -15..+15 mV step (the step bench's profile), the
+#            -60..+60..-60 mV overdrive (slew rates), warm and cold wake-up
+#   model    csa.va in the same decks -> the figures against the transistors
 #
 # Prints 'name = value' lines; exits 1 when a simulation fails or an output
 # cannot be read.
@@ -28,13 +26,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "csa.osdi"
-F_LOW, F_PSRR = 100.0, 1e6
+F_PSRR = 1e6                    # the model_psrr_1mhz row
+F_JUDGED = (1e5, 3e6)           # the supply path is judged here and fitted elsewhere
+SUPPLY_SPAN = (1e3, 1e7)        # fit points, 20 a decade
+SUPPLY_GUARD = 0.05             # decades kept clear of each judged frequency
 SUPPLY_FLOOR_UA = 20.0          # a bias left in its zero-current state draws almost nothing
+BAND = 0.015                    # V, the settling band of the function and wake-up rows
+INJECT = 10e-6                  # A into out with en low
 TIMEOUT_S = 600
 
 NGSPICE_ERROR = re.compile(
@@ -44,6 +49,14 @@ NGSPICE_ERROR = re.compile(
     r"|transient op|measure .* failed|failed to|not found", re.I | re.M)
 
 TRIM_PINS = "trim0 trim1 trim2 trim3 trim4"
+
+# settling windows of the time deck: (name, run, start, end) in s; each level is the transistors' mean over the
+# window's last 10 us (5 us for the overdrive)
+WINDOWS = (("powerup", "step", 0.0, 60e-6, 10e-6),
+           ("step", "step", 60e-6, 100e-6, 10e-6),
+           ("over_rise", "over", 30e-6, 45e-6, 5e-6),
+           ("over_fall", "over", 45e-6, 60e-6, 5e-6))
+WAKES = (("warm", 50e-6, 80e-6), ("cold", 50e-6, 80e-6))
 
 
 # ------------------------------------------------------------------------------
@@ -64,6 +77,45 @@ alter vsn ac = 0
 alter vdd ac = 1
 ac dec 40 100 100meg
 wrdata {prefix}_psrr.txt v(out)"""
+
+
+def swing_run(prefix):
+    """out against the shunt on sp (sn held at 0 V), finely near both rails; PREFIX_swing.txt."""
+    return f"""* swing: the shunt on sp alone, 1 mV steps near the rails
+dc vsp -0.06 0.06 0.001
+let idd_swing = -i(vdd)
+wrdata {prefix}_swing.txt v(out) idd_swing"""
+
+
+def time_runs(prefix):
+    """The four transients that both circuits share, into PREFIX_step.txt, PREFIX_over.txt, PREFIX_warm.txt and
+    PREFIX_cold.txt. en follows drive.inc; the wake runs reset the circuit, which drops the shunt's pwl."""
+    return f"""* power-up at -15 mV, +15 mV at 60 us: the step bench's profile
+alter @vsp[pwl] = [ 0 -0.0075 60u -0.0075 60.01u 0.0075 ]
+alter @vsn[pwl] = [ 0  0.0075 60u  0.0075 60.01u -0.0075 ]
+tran 10n 100u
+wrdata {prefix}_step.txt v(out) i(vdd)
+* overdrive: power-up at -60 mV, +60 mV at 30 us, -60 mV at 45 us
+alter @vsp[pwl] = [ 0 -0.03 30u -0.03 30.01u 0.03 45u 0.03 45.01u -0.03 ]
+alter @vsn[pwl] = [ 0  0.03 30u  0.03 30.01u -0.03 45u -0.03 45.01u 0.03 ]
+tran 10n 60u
+wrdata {prefix}_over.txt v(out) i(vdd)
+* warm wake-up: en low from 30 to 50 us, as benches/wakeup.sp
+alterparam en0 = 1
+alterparam en = 0
+alterparam ten = 30u
+alterparam ten2 = 50u
+reset
+tran 20n 80u
+wrdata {prefix}_warm.txt v(out) i(vdd)
+* cold wake-up: en low from power-up, high at 50 us
+alterparam en0 = 0
+alterparam en = 1
+alterparam ten = 50u
+alterparam ten2 = 1
+reset
+tran 20n 80u
+wrdata {prefix}_cold.txt v(out) i(vdd)"""
 
 
 def loop_deck(header, netlist):
@@ -99,14 +151,16 @@ wrdata loop_i.txt i(vinj)
 
 
 def closed_deck(header, netlist):
-    """The top cell in the ac bench's drive: idle current, DC points, supply and shunt transfers."""
+    """The top cell in the ac bench's drive: idle current, DC points, the off state, supply and shunt transfers."""
     return f"""* model fit: the whole circuit at the corner
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT / 'spice' / 'csa.spice'}"
 .include "{ROOT / 'benches' / 'drive.inc'}"
+.param iout=0
 vdd    vdd   0 dc {{vdd}} ac 0 pwl(0 0 10u {{vdd}})
 xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
+iout   0     out dc {{iout}}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -115,6 +169,22 @@ tran 100n 60u
 meas tran idd_avg avg i(vdd) from=40u to=60u
 let idd_ua = abs(idd_avg) * 1e6
 print idd_ua
+* en low: every line is pulled by a switch, so the operating point is the leakage state
+alterparam en = 0
+alterparam en0 = 0
+reset
+op
+let idd_off_ua = abs(i(vdd)) * 1e6
+let out_off = v(out)
+print idd_off_ua out_off
+alterparam iout = {INJECT:g}
+reset
+op
+let out_off_inj = v(out)
+print out_off_inj
+alterparam iout = 0
+alterparam en = 1
+alterparam en0 = 1
 * out at codes 0, 31, then 16, at zero shunt voltage
 alterparam code=0
 reset
@@ -144,23 +214,47 @@ let ref_c16 = v(ref)
 let idd_op_ua = abs(i(vdd)) * 1e6
 print out_c16 ref_c16 idd_op_ua
 {ac_runs('closed')}
+{swing_run('closed')}
 .endc
 .end
 """
 
 
-def model_deck(vdd, temp, parameters):
-    """model/csa.va standing in for the top cell `csa`, in the same drive."""
+def transient_deck(header, netlist):
+    """The top cell from power-up in the step bench's drive, four profiles."""
+    return f"""* model fit: the transistors' transients
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT / 'spice' / 'csa.spice'}"
+.include "{ROOT / 'benches' / 'drive.inc'}"
+vdd    vdd   0 pwl(0 0 10u {{vdd}})
+xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
+.control
+set wr_singlescale
+set wr_vecnames
+{time_runs('time')}
+.endc
+.end
+"""
+
+
+def model_cell(vdd, temp, parameters):
+    """The compiled model standing in for the top cell `csa`."""
     values = "\n".join(f"+ {name}={value:.9g}" for name, value in parameters.items())
-    return f"""* model: csa.va in the ac bench's circuit
-.param vdd={vdd:.6g}
+    return f""".param vdd={vdd:.6g}
 .temp {temp:.6g}
 .model csa_va csa_model
 {values}
 .subckt csa sp sn ref out {TRIM_PINS} en vdd vss
-nva    sp sn ref out {TRIM_PINS} vdd vss csa_va
+nva    sp sn ref out {TRIM_PINS} en vdd vss csa_va
 .ends csa
-.include "{ROOT / 'benches' / 'drive.inc'}"
+.include "{ROOT / 'benches' / 'drive.inc'}\""""
+
+
+def model_deck(vdd, temp, parameters):
+    """model/csa.va in the closed deck's drive: out at code 16, the two AC runs and the swing."""
+    return f"""* model: csa.va in the ac bench's circuit
+{model_cell(vdd, temp, parameters)}
 vdd    vdd   0 dc {{vdd}} ac 0
 xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
 .control
@@ -171,6 +265,23 @@ op
 let model_out_c16 = v(out)
 print model_out_c16
 {ac_runs('model')}
+{swing_run('model')}
+.endc
+.end
+"""
+
+
+def model_time_deck(vdd, temp, parameters, prefix):
+    """model/csa.va in the transient deck's four profiles."""
+    return f"""* model: csa.va from power-up
+{model_cell(vdd, temp, parameters)}
+vdd    vdd   0 pwl(0 0 10u {{vdd}})
+xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
+.control
+pre_osdi {OSDI}
+set wr_singlescale
+set wr_vecnames
+{time_runs(prefix)}
 .endc
 .end
 """
@@ -216,11 +327,49 @@ def corner():
             float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
 
 
+def transients(work, prefix):
+    """The four transient tables of one circuit: {run: (time, out, idd)}."""
+    runs = {}
+    for run in ("step", "over", "warm", "cold"):
+        time, vectors = fit.read_table(work / f"{prefix}_{run}.txt", ["v(out)", "i(vdd)"], "time", False)
+        runs[run] = (time, vectors["v(out)"], -vectors["i(vdd)"])
+    return runs
+
+
+def swing(work, prefix):
+    shunt, vectors = fit.read_table(work / f"{prefix}_swing.txt", ["v(out)", "idd_swing"], "v-sweep", False)
+    return shunt, vectors["v(out)"], vectors["idd_swing"]
+
+
+def levels(runs):
+    """The transistors' settled level of each settling window and wake-up."""
+    found = {}
+    for name, run, start, end, tail in WINDOWS:
+        time, out, _ = runs[run]
+        found[name] = fit.mean_over(time, out, end - tail, end)
+    for name, start, end in WAKES:
+        time, out, _ = runs[name]
+        found[name] = fit.mean_over(time, out, end - 5e-6, end)
+    return found
+
+
+def settling_times(runs, level):
+    """Settling of each window and wake-up, against the transistors' levels."""
+    found = {}
+    for name, run, start, end, _ in WINDOWS:
+        time, out, _ = runs[run]
+        found[name] = fit.settling(time, out, start, end, level[name], BAND)
+    for name, start, end in WAKES:
+        time, out, _ = runs[name]
+        found[name] = fit.settling(time, out, start, end, level[name], BAND)
+    return found
+
+
 def run():
     header, netlist, work, vdd, temp = corner()
     work.mkdir(parents=True, exist_ok=True)
 
-    # 1. loop gain
+    # loop gain
     simulate(work, "loop", loop_deck(header, netlist))
     frequency, run1 = fit.read_table(work / "loop_v.txt", ["v(outc)", "v(out)"])
     frequency2, run2 = fit.read_table(work / "loop_i.txt", ["i(vinj)"])
@@ -229,9 +378,10 @@ def run():
     loop = fit.tian(run1["v(outc)"], run1["v(out)"], -run2["i(vinj)"])
     loop_fit = fit.fit_loop(frequency, loop)
 
-    # 2. the whole circuit
+    # the whole circuit: DC points, off state, AC, swing
     said = simulate(work, "closed", closed_deck(header, netlist))
-    names = ["idd_ua", "out_c0", "out_c31", "leg_src", "leg_in", "leg_ref", "leg_i", "out_c16", "ref_c16", "idd_op_ua"]
+    names = ["idd_ua", "idd_off_ua", "out_off", "out_off_inj", "out_c0", "out_c31", "leg_src", "leg_in", "leg_ref",
+             "leg_i", "out_c16", "ref_c16", "idd_op_ua"]
     value = fit.read_values(said, names)
     if value["idd_ua"] < SUPPLY_FLOOR_UA or value["idd_op_ua"] < SUPPLY_FLOOR_UA:
         raise fit.FitError(f"supply current {value['idd_ua']:.3g} uA (transient), {value['idd_op_ua']:.3g} uA (op): "
@@ -240,36 +390,86 @@ def run():
     vos16, step = fit.offset_and_step(value["out_c0"], value["out_c16"], value["out_c31"], value["ref_c16"], ratio)
     beta = fit.feedback_factor(rin, ratio)
     opamp = fit.opamp_parameters(loop_fit, beta)
+    roff = fit.off_resistance(value["out_off"], value["out_off_inj"], INJECT, rin, ratio)
 
     f_ac, closed = fit.read_table(work / "closed_ac.txt", ["v(out)"])
     f_ps, supply = fit.read_table(work / "closed_psrr.txt", ["v(out)"])
     bw_transistors = fit.bandwidth(f_ac, closed["v(out)"])
-    psrr_transistors = fit.psrr_db(f_ps, supply["v(out)"], F_PSRR)
-    h1, h2 = fit.at(f_ps, supply["v(out)"], F_LOW), fit.at(f_ps, supply["v(out)"], F_PSRR)
-    g = fit.loop_rejection([F_LOW, F_PSRR], opamp, beta)
-    psr0, psr_fz, psr_fp = fit.fit_supply(h1, h2, abs(g[0]), abs(g[1]), F_LOW, F_PSRR)
+    keep = fit.fit_points(f_ps, SUPPLY_SPAN, F_JUDGED, SUPPLY_GUARD)
+    psr_in, numerator, denominator, supply_rms = fit.fit_supply(f_ps[keep], supply["v(out)"][keep], opamp, beta)
 
-    # 3. the model in the same circuit
+    shunt, out_swing, idd_swing = swing(work, "closed")
+    if idd_swing[np.argmin(np.abs(shunt))] * 1e6 < SUPPLY_FLOOR_UA:
+        raise fit.FitError("the swing sweep's operating point has a dead bias")
+    vsat_lo, vsat_hi, knee = fit.fit_swing(shunt, out_swing, vdd, opamp["a0"], beta, value["out_c16"])
+
+    # transients: slew rates, settling, wake-up
+    simulate(work, "time", transient_deck(header, netlist))
+    runs = transients(work, "time")
+    level = levels(runs)
+    transistors = settling_times(runs, level)
+    time, out, _ = runs["over"]
+    sr_rise = fit.slew(time, out, 30e-6, 45e-6, level["over_fall"], level["over_rise"])
+    sr_fall = fit.slew(time, out, 45e-6, 60e-6, level["over_rise"], level["over_fall"])
+    top = vdd - vsat_hi
+    t_wake = fit.wake_lag(transistors["warm"], level["warm"], top, BAND)
+
+    # the model in the same circuits
     parameters = {
         "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
-        "vos16": vos16, "dac_step": step, "psr0": psr0, "psr_fz": min(psr_fz, 1e15), "psr_fp": min(psr_fp, 1e15),
+        "sr_rise": sr_rise, "sr_fall": sr_fall, "vos16": vos16, "dac_step": step,
+        "vdd0": vdd, "psr_in": psr_in,
+        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
+        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
         # vmid at the transistors' own out at code 16: their finite loop gain is already inside vos16
-        "vdd0": vdd, "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
+        "vmid": value["out_c16"], "vsat_lo": vsat_lo, "vsat_hi": vsat_hi, "vknee": knee,
+        "idd0": value["idd_ua"] * 1e-6, "idd_off": value["idd_off_ua"] * 1e-6, "roff": roff, "t_wake": t_wake,
     }
+    # the lag's first value assumes out follows the opening limit at once; one model run scales it to the
+    # transistors' warm wake-up, since the loop's own rise adds to it
+    simulate(work, "model_lag", model_time_deck(vdd, temp, parameters, "lag"))
+    first = settling_times(transients(work, "lag"), level)["warm"]
+    if first <= 0:
+        raise fit.FitError("the model woke at once with its first lag")
+    parameters["t_wake"] = t_wake * transistors["warm"] / first
+
     said = simulate(work, "model", model_deck(vdd, temp, parameters))
     model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
     f_m, model_ac = fit.read_table(work / "model_ac.txt", ["v(out)"])
     f_mp, model_ps = fit.read_table(work / "model_psrr.txt", ["v(out)"])
     bw_model = fit.bandwidth(f_m, model_ac["v(out)"])
-    psrr_model = fit.psrr_db(f_mp, model_ps["v(out)"], F_PSRR)
     fit.write_curve(work / "curve_model_ac.txt", f_m, model_ac["v(out)"])
+    shunt_m, out_m, _ = swing(work, "model")
 
-    return {
+    simulate(work, "model_time", model_time_deck(vdd, temp, parameters, "mtime"))
+    model = settling_times(transients(work, "mtime"), level)
+
+    psrr = {f: (fit.psrr_db(f_mp, model_ps["v(out)"], f), fit.psrr_db(f_ps, supply["v(out)"], f))
+            for f in (F_PSRR, *F_JUDGED)}
+    ratios = {name: fit.ratio(model[name], transistors[name], name) for name, *_ in WINDOWS}
+
+    figures = {
         "bw_err_pct": abs(bw_model - bw_transistors) / bw_transistors * 100,
         "model_bw_khz": bw_model / 1e3,
         "transistor_bw_khz": bw_transistors / 1e3,
-        "model_psrr_1mhz_db": psrr_model,
-        "transistor_psrr_1mhz_db": psrr_transistors,
+        "model_psrr_1mhz_db": psrr[F_PSRR][0],
+        "transistor_psrr_1mhz_db": psrr[F_PSRR][1],
+        "psrr_err_db": max(abs(psrr[f][0] - psrr[f][1]) for f in F_JUDGED),
+        "settle_ratio": max(ratios.values()),
+    }
+    for f in F_JUDGED:
+        tag = f"{f / 1e3:g}khz" if f < 1e6 else f"{f / 1e6:g}mhz"
+        figures[f"model_psrr_{tag}_db"] = psrr[f][0]
+        figures[f"transistor_psrr_{tag}_db"] = psrr[f][1]
+    for name in ratios:
+        figures[f"settle_{name}_ratio"] = ratios[name]
+        figures[f"transistor_{name}_us"] = transistors[name] * 1e6
+        figures[f"model_{name}_us"] = model[name] * 1e6
+    for name, *_ in WAKES:
+        figures[f"transistor_wake_{name}_us"] = transistors[name] * 1e6
+        figures[f"model_wake_{name}_us"] = model[name] * 1e6
+    figures.update({
+        "supply_fit_rms": supply_rms,
         "loop_t0_db": 20 * math.log10(loop_fit["t0"]),
         "loop_fc_khz": loop_fit["fc"] / 1e3,
         "loop_fit_rms": loop_fit["rms"],
@@ -277,20 +477,31 @@ def run():
         "gbw_mhz": opamp["gbw"] / 1e6,
         "f0_mhz": opamp["f0"] / 1e6,
         "zeta": opamp["zeta"],
-        "psr0_db": 20 * math.log10(psr0),
-        **({"psr_fz_mhz": psr_fz / 1e6} if math.isfinite(psr_fz) else {}),
-        **({"psr_fp_mhz": psr_fp / 1e6} if math.isfinite(psr_fp) else {}),
+        "sr_rise_v_us": sr_rise / 1e6,
+        "sr_fall_v_us": sr_fall / 1e6,
+        "vsat_lo_mv": vsat_lo * 1e3,
+        "vsat_hi_mv": vsat_hi * 1e3,
+        "vknee_mv": knee * 1e3,
+        "out_min_mv": float(np.min(out_swing)) * 1e3,
+        "out_max_mv": float(np.max(out_swing)) * 1e3,
+        "model_out_min_mv": float(np.min(out_m)) * 1e3,
+        "model_out_max_mv": float(np.max(out_m)) * 1e3,
+        "t_wake_us": parameters["t_wake"] * 1e6,
+        "roff_kohm": roff / 1e3,
+        "off_current_ua": value["idd_off_ua"],
         "dac_step_uv": step * 1e6,
         "offset_c16_uv": vos16 * 1e6,
         "model_offset_c16_uv": (model_out - value["ref_c16"]) / ratio * 1e6,
         "idle_current_ua": value["idd_ua"],
         "rin_kohm": rin / 1e3,
         "ratio": ratio,
-    }
+    })
+    return figures
 
 
 def main(arguments=None):
-    argparse.ArgumentParser(description="Fit the Verilog-A model at signoff's corner and compare bandwidths").parse_args(arguments)
+    argparse.ArgumentParser(description="Fit the Verilog-A model at signoff's corner and compare it with the "
+                                        "transistors").parse_args(arguments)
     try:
         figures = run()
     except (fit.FitError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:

@@ -1,67 +1,105 @@
 // ---------------------------------------------------------------------------
-// csa.va  behavioural model of the bilby-sense amplifier `csa`
+// csa.va  behavioural model of the bilby-sense amplifier
 // ---------------------------------------------------------------------------
-// Ports as the transistor top cell spice/csa.spice: sp sn ref out trim0..trim4
-// vdd vss. Continuous time only (OpenVAF): no cross, timer, transition, idtmod
-// or absdelay. model/bench.py fits the parameters at a corner from block
-// simulations of the transistors; the defaults are round figures of its tt fit.
+// The ports are those of the top cell csa. model/bench.py fits every parameter
+// at the corner from block simulations of the transistors; the defaults are
+// round figures of its tt fit on the schematic. The source beside each
+// parameter names the deck of model/bench.py and the figure it comes from.
 //
 //   network   sp -rin- inp -rf- ref,  sn -rin- inn -rf- out,  rf = ratio rin
-//   input     vd  = V(inp) - V(inn) + vos ratio / (1 + ratio)
-//   offset    vos = vos16 + dac_step (code - 16),  code = trim4..trim0,
-//                   each pin a 1 above vdd/2; vos is referred to the shunt
-//                   input as the offset rows are, out - ref = ratio vos
-//   op-amp    A(s) = a0 / ((1 + s a0/wgbw) (1 + 2 zeta s/w0 + s^2/w0^2))
-//   supply    vps = psr0 (V(vdd) - vdd0) (1 + s/wz) / (1 + s/wp), added at
-//             the op-amp's output, so the loop divides it by 1 + A rin/(rin + rf)
-//   output    vmid + A(s) vd + vps, held between vss + vsat_lo and
-//             vdd - vsat_hi by a soft clamp, through rout
-//   supply    idd0 from vdd to vss
-// The loop's load (10 pF) and the op-amp's input capacitance are inside the
-// fitted poles, since the fit measures the loop with them in place.
+//   input     vd = V(inp, inn) + vos ratio / (1 + ratio) + psr_in (vdd - vdd0)
+//             vos = vos16 + dac_step (code - 16), code = trim4..trim0
+//   op-amp    dx/dt = g(x) sr tanh(wgbw vd / sr) - wp1 (x - vmid),
+//             wp1 = wgbw / a0; g = 1 - exp(-(hi - x) / vknee) for a rising
+//             drive (lo alike for a falling one) goes to 0 at the limit and
+//             below 0 past it, so x never winds up past [lo, hi], and the
+//             gain falls near the limits as a0 g
+//   pair      p2 = x / (1 + 2 zeta s / w0 + s^2 / w0^2)
+//   supply    y = N(S) / D(S) (vdd - vdd0), S = s / (2 pi 1 MHz), at the
+//             op-amp's output; with psr_in the loop divides both by 1 + T
+//   output    out = p2 + y through rout, or held to vss through roff when off
+//   enable    don/dt = (en - don) / t_wake rising, / t_sleep falling;
+//             lo = don vsat_lo, hi = don (vdd - vsat_hi) above vss
+//   supply    idd = don idd0 + (1 - don) idd_off + the current out sources
+// OpenVAF is continuous-time only: no cross, timer, transition, idtmod or
+// absdelay, so the wake-up is one lag.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss);
-    inout sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss;
-    electrical sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss;
-    electrical inp, inn, ps, p1, p2, p3;
+module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, vss);
+    inout sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, vss;
+    electrical sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, vss;
+    electrical inp, inn, x, p2, p3, don, z0, z1, z2, z3, z4;
 
-    // gain network
-    parameter real rin      = 31.6e3   from (0:inf);   // input resistor, Ohm
-    parameter real ratio    = 20       from (0:inf);   // rf / rin
-    // op-amp: open-loop gain, gain-bandwidth, non-dominant complex pair
-    parameter real a0       = 4.8e4    from (1:inf);   // open-loop gain, V/V
-    parameter real gbw      = 14e6     from (0:inf);   // a0 times the dominant pole, Hz
-    parameter real f0       = 5.3e6    from (0:inf);   // natural frequency of the pair, Hz
-    parameter real zeta     = 0.72     from (0:inf);   // damping of the pair
-    // offset and trim DAC, referred to the shunt input (sp - sn)
-    parameter real vos16    = -10e-6   from (-1:1);    // offset at code 16, V
-    parameter real dac_step = 0.62e-3  from [0:inf);   // per code, V
-    // supply path to the op-amp's output, open loop
-    parameter real psr0     = 0.65     from [0:inf);   // low-frequency supply gain, V/V
-    parameter real psr_fz   = 1e15     from (0:inf);   // zero of the supply path, Hz
-    parameter real psr_fp   = 0.17e6   from (0:inf);   // pole of the supply path, Hz
-    parameter real vdd0     = 1.8      from (0:inf);   // supply at which vps is zero, V
-    // output stage and supply
-    parameter real vmid     = 0.9;                     // output at vd = 0 before the loop, V
-    parameter real vsat_lo  = 0.1      from [0:inf);   // output limit above vss, V
-    parameter real vsat_hi  = 0.15     from [0:inf);   // output limit below vdd, V
-    parameter real vknee    = 0.02     from (0:inf);   // sharpness of the limits, V
-    parameter real rout     = 10       from (0:inf);   // output resistance, Ohm
-    parameter real idd0     = 108e-6   from [0:inf);   // idle supply current, A
+    // network                                            source: closed deck
+    parameter real rin      = 31.6e3   from (0:inf);   // Ohm, one leg at +20 mV
+    parameter real ratio    = 20       from (0:inf);   // rf / rin, the same leg
 
-    real code, vos, vd, vo, vlo, vhi, over, under, wp1, w0, wz, wp;
+    // op-amp                                             source: loop deck, Tian
+    parameter real a0       = 1.1e5    from (1:inf);   // V/V, t0 / beta
+    parameter real gbw      = 12.3e6   from (0:inf);   // Hz, a0 fp1
+    parameter real f0       = 7.1e6    from (0:inf);   // Hz, the fitted pair
+    parameter real zeta     = 1.9      from (0:inf);   // the fitted pair
+
+    // slew                                               source: overdrive deck
+    parameter real sr_rise  = 1.9e6    from (0:inf);   // V/s, 25..75 % of the rising edge
+    parameter real sr_fall  = 3.2e6    from (0:inf);   // V/s, 25..75 % of the falling edge
+
+    // offset and trim DAC, referred to sp - sn            source: closed deck
+    parameter real vos16    = 16e-6    from (-1:1);    // V, out at code 16
+    parameter real dac_step = 0.61e-3  from [0:inf);   // V, out at codes 0 and 31
+
+    // supply path                                        source: closed deck, 1 kHz..10 MHz
+    parameter real vdd0     = 1.8      from (0:inf);   // V, the corner's supply
+    parameter real psr_in   = 4.5e-6;                  // V/V at the op-amp's input
+    parameter real psr_n0   = 0.04;                    // numerator of the output path
+    parameter real psr_n1   = 0;
+    parameter real psr_n2   = 0;
+    parameter real psr_n3   = 0;
+    parameter real psr_n4   = 0;
+    parameter real psr_n5   = 0;
+    parameter real psr_d1   = 1;                       // denominator, d0 = 1
+    parameter real psr_d2   = 0;
+    parameter real psr_d3   = 0;
+    parameter real psr_d4   = 0;
+    parameter real psr_d5   = 1e-6     from (0:inf);
+
+    // output swing                                       source: swing deck
+    parameter real vmid     = 0.9;                     // V, out at code 16 (closed deck)
+    parameter real vsat_lo  = 0.1e-3   from [0:inf);   // V above vss, lowest out
+    parameter real vsat_hi  = 3e-3     from [0:inf);   // V below vdd, highest out
+    parameter real vknee    = 0.16     from (0:inf);   // V, gain loss near the limits
+    parameter real rout     = 10       from (0:inf);   // Ohm, set: the loop holds out
+
+    // supply current and shutdown                        source: closed and wake decks
+    parameter real idd0     = 107e-6   from [0:inf);   // A, idle, en high
+    parameter real idd_off  = 1e-9     from [0:inf);   // A, en low
+    parameter real roff     = 700      from (0:inf);   // Ohm, out to vss, en low
+    parameter real t_wake   = 5.4e-6   from (0:inf);   // s, lag fitted to the warm wake
+    parameter real t_sleep  = 10e-9    from (0:inf);   // s, set: no row times the fall
+
+    real code, vos, vd, wgbw, wp1, w0, wr, sr, drive, state, rest, lo, hi, gate;
+    real u, top, ysup, on, target, tau, idrive, ishunt;
 
     analog begin
-        // network: two equal legs of ratio 20
+        // gain network
         I(sp, inp)  <+ V(sp, inp) / rin;
         I(inp, ref) <+ V(inp, ref) / (ratio * rin);
         I(sn, inn)  <+ V(sn, inn) / rin;
         I(inn, out) <+ V(inn, out) / (ratio * rin);
 
-        // trim code from five static pins; a rising code raises out
+        // enable lag; en reads 1 above vdd/2
+        target = 1 / (1 + exp(-(V(en, vss) - V(vdd, vss) / 2) / 0.02));
+        tau = (target > V(don)) ? t_wake : t_sleep;
+        I(don) <+ ddt(V(don)) - (target - V(don)) / tau;
+        on = min(max(V(don), 0), 1);
+
+        // swing limits above vss
+        lo = on * vsat_lo;
+        hi = lo + on * max(V(vdd, vss) - vsat_lo - vsat_hi, 0);
+
+        // trim code; a rising code raises out
         code = 0;
         if (V(trim0, vss) > V(vdd, vss) / 2) code = code + 1;
         if (V(trim1, vss) > V(vdd, vss) / 2) code = code + 2;
@@ -70,33 +108,48 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, vdd, vss);
         if (V(trim4, vss) > V(vdd, vss) / 2) code = code + 16;
         vos = vos16 + dac_step * (code - 16);
 
-        vd = V(inp, inn) + vos * ratio / (1 + ratio);
+        // op-amp input
+        u  = V(vdd, vss) - vdd0;
+        vd = V(inp, inn) + vos * ratio / (1 + ratio) + psr_in * u;
 
-        // supply path to the output: psr0 (1 + s/wz) / (1 + s/wp)
-        wz = `M_TWO_PI * psr_fz;
-        wp = `M_TWO_PI * psr_fp;
-        I(ps) <+ V(ps) - psr0 * (V(vdd, vss) - vdd0) + ddt(V(ps)) / wp;
+        // bounded, slewing integrator
+        wgbw  = `M_TWO_PI * gbw;
+        wp1   = wgbw / a0;
+        state = V(x);
+        sr    = (vd > 0) ? sr_rise : sr_fall;
+        drive = sr * tanh(wgbw * vd / sr);
+        if (drive > 0)
+            gate = (state < hi) ? 1 - exp((state - hi) / vknee) : (hi - state) / vknee;
+        else
+            gate = (state > lo) ? 1 - exp((lo - state) / vknee) : (state - lo) / vknee;
+        rest = min(max(vmid, lo), hi);
+        I(x) <+ ddt(V(x)) / wgbw - (gate * drive - wp1 * (state - rest)) / wgbw;
 
-        // dominant pole: p1 = a0 vd / (1 + s/wp1), wp1 = wgbw / a0
-        wp1 = `M_TWO_PI * gbw / a0;
-        I(p1) <+ V(p1) - a0 * vd + ddt(V(p1)) / wp1;
-
-        // complex pair: p2 = p1 / (1 + 2 zeta s/w0 + s^2/w0^2), p3 = s p2 / w0
+        // non-dominant pair
         w0 = `M_TWO_PI * f0;
         I(p2) <+ ddt(V(p2)) / w0 - V(p3);
-        I(p3) <+ ddt(V(p3)) / w0 + 2 * zeta * V(p3) + V(p2) - V(p1);
+        I(p3) <+ ddt(V(p3)) / w0 + 2 * zeta * V(p3) + V(p2) - V(x);
 
-        // output limits near the rails, soft over vknee
-        vo  = V(vss) + vmid + V(p2) + V(ps) + ddt(V(ps)) / wz;
-        vlo = V(vss) + vsat_lo;
-        vhi = V(vdd) - vsat_hi;
-        over  = (vo - vhi) / vknee;
-        under = (vlo - vo) / vknee;
-        if (over > 40) over = over; else over = ln(1 + exp(over));
-        if (under > 40) under = under; else under = ln(1 + exp(under));
-        I(out, vss) <+ (V(out, vss) - (vo - vknee * over + vknee * under - V(vss))) / rout;
+        // supply to the op-amp's output: D(S) z0 = u, y = N(S) z0
+        wr = `M_TWO_PI * 1e6;
+        top = (u - V(z0) - psr_d1 * V(z1) - psr_d2 * V(z2) - psr_d3 * V(z3) - psr_d4 * V(z4)) / psr_d5;
+        I(z0) <+ ddt(V(z0)) / wr - V(z1);
+        I(z1) <+ ddt(V(z1)) / wr - V(z2);
+        I(z2) <+ ddt(V(z2)) / wr - V(z3);
+        I(z3) <+ ddt(V(z3)) / wr - V(z4);
+        I(z4) <+ ddt(V(z4)) / wr - top;
+        ysup = psr_n0 * V(z0) + psr_n1 * V(z1) + psr_n2 * V(z2) + psr_n3 * V(z3) + psr_n4 * V(z4)
+             + psr_n5 * top;
 
-        // idle supply current
-        I(vdd, vss) <+ idd0;
+        // output stage: drives out when on, holds it to vss when off
+        idrive = on * (V(vss) + V(p2) + ysup - V(out)) / rout + (1 - on) * (V(vss) - V(out)) / roff;
+
+        // what out sources comes from vdd, what it sinks goes to vss
+        ishunt = sqrt(idrive * idrive + 1e-18);
+        I(vdd, out) <+ (ishunt + idrive) / 2;
+        I(out, vss) <+ (ishunt - idrive) / 2;
+
+        // idle and off supply current
+        I(vdd, vss) <+ on * idd0 + (1 - on) * idd_off;
     end
 endmodule

@@ -1,6 +1,5 @@
 # ------------------------------------------------------------------------------
-# fit.py  the model's measurements: read ngspice's AC tables, fit the loop, the
-#         supply path, the offset and DAC, and measure the -3 dB point
+# fit.py  the model's measurements and fits from ngspice's tables
 # ------------------------------------------------------------------------------
 # Every function here takes numbers or tables and gives numbers; model/bench.py
 # runs the simulations. Anything missing, garbled or out of its domain raises
@@ -12,6 +11,10 @@ from pathlib import Path
 import numpy as np
 
 
+SUPPLY_REFERENCE = 1e6          # Hz, the S of the supply path's polynomials, as model/csa.va
+SUPPLY_ORDER     = 5            # its poles and zeros, as model/csa.va
+
+
 class FitError(ValueError):
     pass
 
@@ -20,11 +23,12 @@ class FitError(ValueError):
 # tables
 # ------------------------------------------------------------------------------
 
-def read_table(path, names):
-    """An ngspice wrdata table (wr_singlescale, wr_vecnames) of complex AC vectors.
+def read_table(path, names, scale="frequency", complex_values=True):
+    """An ngspice wrdata table (wr_singlescale, wr_vecnames).
 
-    Returns (frequency, {name: complex array}). The header must name the
-    frequency and each of `names` twice (real and imaginary columns), in order.
+    Returns (scale, {name: array}). The header must name the scale and each of
+    `names` in order, twice for complex AC vectors (real and imaginary
+    columns), once for real ones (transient, dc). The scale must rise.
     """
     path = Path(path)
     if not path.is_file():
@@ -33,7 +37,8 @@ def read_table(path, names):
     if not lines:
         raise FitError(f"{path} is empty")
     header, rows = lines[0], lines[1:]
-    wanted = ["frequency"] + [name for name in names for _ in (0, 1)]
+    copies = (0, 1) if complex_values else (0,)
+    wanted = [scale] + [name for name in names for _ in copies]
     if [word.lower() for word in header] != [name.lower() for name in wanted]:
         raise FitError(f"{path}: header {' '.join(header)} is not {' '.join(wanted)}")
     if len(rows) < 10:
@@ -46,11 +51,16 @@ def read_table(path, names):
         raise FitError(f"{path}: rows of {sorted({len(row) for row in rows})} columns, not {len(wanted)}")
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: a value is not finite")
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise FitError(f"{path}: frequencies do not rise from above zero")
-    vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
-    return frequency, vectors
+    axis = data[:, 0]
+    if complex_values and axis[0] <= 0:
+        raise FitError(f"{path}: frequencies do not start above zero")
+    if np.any(np.diff(axis) <= 0):
+        raise FitError(f"{path}: the {scale} does not rise")
+    if complex_values:
+        vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
+    else:
+        vectors = {name: data[:, 1 + k] for k, name in enumerate(names)}
+    return axis, vectors
 
 
 def read_values(text, names):
@@ -223,34 +233,212 @@ def loop_rejection(frequency, opamp, beta):
     return 1 / (1 + a * beta)
 
 
-def fit_supply(h1, h2, g1, g2, f1, f2):
-    """psr0 and the one zero or pole of the supply's path to the op-amp's output.
+def open_loop(frequency, opamp):
+    """The op-amp's A(f) = a0 / ((1 + j f a0/gbw) (1 + 2 zeta j f/f0 - (f/f0)^2))."""
+    return loop_response(frequency, opamp["a0"], opamp["gbw"] / opamp["a0"], opamp["f0"], opamp["zeta"])
 
-    h1, h2: the transistors' |out / vdd| at f1 < f2, in closed loop; g1, g2:
-    the model's loop rejection |1 / (1 + T)| there. The open-loop path is
-    psr0 (1 + j f/fz) / (1 + j f/fp), with
-    only a zero (fz, fp infinite) when the supply gets through more at f2 than
-    the loop alone explains, or only a pole (fz infinite) when less.
-    Returns (psr0, fz, fp) with math.inf for the unused one.
+
+def fit_points(frequency, span, judged, guard):
+    """Mask of the points inside span (Hz) and more than `guard` decades from every judged frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    keep = (frequency >= span[0] * (1 - 1e-9)) & (frequency <= span[1] * (1 + 1e-9))
+    for target in judged:
+        keep &= np.abs(np.log10(frequency) - math.log10(target)) > guard
+    return keep
+
+
+def supply_curve(frequency, psr_in, numerator, denominator, opamp, beta):
+    """The model's closed-loop out / vdd: (A psr_in + N(S) / D(S)) / (1 + A beta), S = j f / SUPPLY_REFERENCE."""
+    a = open_loop(frequency, opamp)
+    s = 1j * np.asarray(frequency, dtype=float) / SUPPLY_REFERENCE
+    path = np.polyval(np.asarray(numerator)[::-1], s) / np.polyval(np.asarray(denominator)[::-1], s)
+    return (a * psr_in + path) / (1 + a * beta)
+
+
+def fit_supply(frequency, closed, opamp, beta, order=SUPPLY_ORDER, iterations=40):
+    """psr_in and the output path N(S) / D(S) of the supply, fitted to the transistors' out / vdd.
+
+    The fit points are all of `frequency`; `closed` is the transistors'
+    out / vdd there in closed loop. Through the model's own loop, out / vdd =
+    (A psr_in + N / D) / (1 + A beta), so H = closed (1 + A beta) is fitted
+    by least squares of the relative error: Sanathanan-Koerner iterations
+    for D, each followed by a linear solve for psr_in and N with D held.
+    Poles in the right half plane are mirrored into the left, since the
+    model's supply path must be stable. Returns (psr_in, N, D) with N and D
+    as coefficients of S^0..S^order, D[0] = 1.
     """
-    if not (0 < f1 < f2) or min(h1, h2, g1, g2) <= 0:
-        raise FitError("supply fit needs 0 < f1 < f2 and positive magnitudes")
-    r = (h2 / g2) / (h1 / g1)
-    fz = fp = math.inf
-    if r >= 1:
-        u = (r * r - 1) / (f2 * f2 - r * r * f1 * f1)
-        if u < 0:
-            raise FitError(f"the supply path rises {r:.3g} times from {f1:g} to {f2:g} Hz: steeper than one zero")
-        if u > 0:
-            fz = 1 / math.sqrt(u)
-        shape1 = math.sqrt(1 + (f1 / fz) ** 2)
-    else:
-        u = (1 / (r * r) - 1) / (f2 * f2 - f1 * f1 / (r * r))
-        if u <= 0:
-            raise FitError(f"the supply path falls {1 / r:.3g} times from {f1:g} to {f2:g} Hz: steeper than one pole")
-        fp = 1 / math.sqrt(u)
-        shape1 = 1 / math.sqrt(1 + (f1 / fp) ** 2)
-    return h1 / (g1 * shape1), fz, fp
+    frequency = np.asarray(frequency, dtype=float)
+    closed = np.asarray(closed, dtype=complex)
+    if frequency.shape != closed.shape or frequency.size < 2 * order + 4:
+        raise FitError(f"the supply fit needs at least {2 * order + 4} points, has {frequency.size}")
+    if np.any(np.abs(closed) == 0):
+        raise FitError("the supply transfer is zero at a fit point")
+    a = open_loop(frequency, opamp)
+    target = closed * (1 + a * beta)
+    s = 1j * frequency / SUPPLY_REFERENCE
+    powers = np.stack([s ** k for k in range(order + 1)], axis=1)
+
+    def solve(matrix, rhs, weight):
+        matrix, rhs = matrix * weight[:, None], rhs * weight
+        stacked = np.vstack([matrix.real, matrix.imag])
+        found, *_ = np.linalg.lstsq(stacked, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+        return found
+
+    def numerator_for(denominator):
+        # psr_in and N with D held: H D = A psr_in D + N
+        d = powers @ denominator
+        found = solve(np.hstack([(a * d)[:, None], powers]), target * d, 1 / np.abs(target * d))
+        return found[0], found[1:]
+
+    denominator = np.zeros(order + 1)
+    denominator[0] = 1
+    psr_in, numerator = numerator_for(denominator)
+    for _ in range(iterations):
+        # Sanathanan-Koerner: (H - A psr_in) D = N, weighted by the last D
+        rest = target - a * psr_in
+        weight = 1 / np.abs(target * (powers @ denominator))
+        found = solve(np.hstack([powers, -rest[:, None] * powers[:, 1:]]), rest, weight)
+        roots = np.roots(np.concatenate([[1.0], found[order + 1:]])[::-1])
+        roots = np.where(roots.real > 0, -roots.conj(), roots)
+        denominator = np.real(np.poly(roots))[::-1] / np.real(np.prod(-roots))
+        psr_in, numerator = numerator_for(denominator)
+    model = a * psr_in + (powers @ numerator) / (powers @ denominator)
+    if not (np.all(np.isfinite(numerator)) and np.all(np.isfinite(denominator)) and math.isfinite(psr_in)):
+        raise FitError("the supply fit did not converge")
+    error = np.abs(np.log(model / target))
+    return float(psr_in), numerator, denominator, float(np.sqrt(np.mean(error ** 2)))
+
+
+# ------------------------------------------------------------------------------
+# time domain
+# ------------------------------------------------------------------------------
+
+def mean_over(time, values, start, end):
+    """Average of a transient curve over [start, end], by the trapezoid rule on its own time points."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise FitError(f"{start:g}..{end:g} s is outside the run's {time[0]:g}..{time[-1]:g} s")
+    grid = np.concatenate([[start], time[(time > start) & (time < end)], [end]])
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (end - start))
+
+
+def settling(time, values, start, end, level, band):
+    """Time from `start` until the curve last leaves level +- band, inside [start, end].
+
+    A curve outside the band at `end` has not settled and reads the whole
+    window, end - start; one that never leaves it reads 0.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if band <= 0 or not time[0] <= start < end <= time[-1]:
+        raise FitError(f"settling window {start:g}..{end:g} s, band {band:g} V, run {time[0]:g}..{time[-1]:g} s")
+    inside = (time >= start) & (time <= end)
+    t = np.concatenate([[start], time[inside], [end]])
+    v = np.interp(t, time, values)
+    outside = np.abs(v - level) > band
+    if outside[-1]:
+        return end - start
+    if not outside.any():
+        return 0.0
+    k = np.nonzero(outside)[0][-1]
+    # interpolate the last entry into the band
+    edge = level + band * np.sign(v[k] - level)
+    fraction = (v[k] - edge) / (v[k] - v[k + 1])
+    return float(t[k] + fraction * (t[k + 1] - t[k]) - start)
+
+
+def slew(time, values, start, end, low, high):
+    """Rate (V/s, positive) of an edge from `low` to `high` (rising or falling) between 25 and 75 % of the way."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if low == high:
+        raise FitError("an edge needs two different levels")
+    share = (values - low) / (high - low)
+    window = (time >= start) & (time <= end)
+    times = []
+    for level in (0.25, 0.75):
+        above = window & (share >= level)
+        if not above.any():
+            raise FitError(f"the edge after {start:g} s never reaches {level * 100:g} % of {low:.3g} -> {high:.3g} V")
+        k = np.nonzero(above)[0][0]
+        if k == 0 or not window[k - 1]:
+            raise FitError(f"the edge after {start:g} s starts above {level * 100:g} % of the way")
+        times.append(time[k - 1] + (level - share[k - 1]) / (share[k] - share[k - 1]) * (time[k] - time[k - 1]))
+    if times[1] <= times[0]:
+        raise FitError("the edge's 75 % point is not after its 25 % point")
+    return 0.5 * abs(high - low) / (times[1] - times[0])
+
+
+def ratio(model, transistors, name):
+    """model / transistors of one settling time; the transistors' must be positive."""
+    if not transistors > 0:
+        raise FitError(f"{name}: the transistors' settling time is {transistors:g} s, so no ratio")
+    return model / transistors
+
+
+def wake_lag(wake, level, top, band):
+    """Lag of the enable that puts the model's out into level +- band `wake` seconds after en rises.
+
+    The model's upper limit opens as top (1 - exp(-t / lag)) and out follows
+    it up to level, so out enters the band when the limit reaches level - band.
+    """
+    if not 0 < level - band < top or wake <= 0:
+        raise FitError(f"wake-up {wake:g} s to {level:.4g} V under a limit of {top:.4g} V")
+    return wake / -math.log(1 - (level - band) / top)
+
+
+# ------------------------------------------------------------------------------
+# swing and shutdown
+# ------------------------------------------------------------------------------
+
+def fit_swing(shunt, out, vdd, a0, beta, vmid, inner=0.025, least=0.2e-3, most=0.9):
+    """vsat_lo, vsat_hi and vknee from out against the shunt voltage, swept past both rails in closed loop.
+
+    The line is fitted over |shunt| <= inner. In the model the gain near the
+    limits is a0 g(x), g = 1 - exp(-(hi - x) / vknee) (lo alike), so a point
+    that lies d below the line has 1/g = 1 + d a0 beta / (x - vmid), and
+    x = hi + vknee ln(1 - g) on the high side, x = lo - vknee ln(1 - g) on
+    the low side: one linear least-squares fit of hi, lo and vknee over the
+    points whose departure exceeds `least` (V) and whose g is under `most`.
+    vsat_lo below vss reads 0.
+    """
+    shunt, out = np.asarray(shunt, dtype=float), np.asarray(out, dtype=float)
+    if shunt.shape != out.shape or shunt.size < 10 or np.any(np.diff(shunt) <= 0):
+        raise FitError("the swing sweep needs at least ten rising shunt points")
+    centre = np.abs(shunt) <= inner
+    if centre.sum() < 3:
+        raise FitError(f"fewer than three points within {inner * 1e3:g} mV")
+    slope, intercept = np.polyfit(shunt[centre], out[centre], 1)
+    if slope <= 0:
+        raise FitError(f"out falls with the shunt voltage ({slope:.3g} V/V)")
+    departure = slope * shunt + intercept - out
+    rows, values = [], []
+    for side, sign in (("high", 1.0), ("low", -1.0)):
+        pick = (np.sign(shunt) == sign) & (sign * departure > least) & (sign * (out - vmid) > 0)
+        gain = 1 / (1 + departure[pick] * a0 * beta / (out[pick] - vmid))
+        pick_gain = gain < most
+        if pick_gain.sum() < 2:
+            raise FitError(f"fewer than two points past the {side} knee: the sweep does not reach the rail")
+        for x, g in zip(out[pick][pick_gain], gain[pick_gain]):
+            rows.append([1.0, 0.0, math.log(1 - g)] if sign > 0 else [0.0, 1.0, -math.log(1 - g)])
+            values.append(x)
+    (hi, lo, knee), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    if not (knee > 0 and hi > lo and hi <= vdd + 0.05):
+        raise FitError(f"swing fit gives lo {lo:.4g} V, hi {hi:.4g} V, knee {knee:.3g} V")
+    return max(lo, 0.0), vdd - hi, knee
+
+
+def off_resistance(out0, out1, current, rin, ratio, rsource=50.0):
+    """Resistance from out to vss with en low, from out with no current and with `current` into out.
+
+    The network's leg from out to the source, (1 + ratio) rin + rsource, is
+    in parallel and is taken out, since the model holds its own network.
+    """
+    if current == 0 or out1 == out0:
+        raise FitError("the off-state injection moved nothing")
+    conductance = current / (out1 - out0) - 1 / ((1 + ratio) * rin + rsource)
+    if conductance <= 0:
+        raise FitError(f"out moved {out1 - out0:.3g} V for {current:.3g} A: no pull-down with en low")
+    return 1 / conductance
 
 
 # ------------------------------------------------------------------------------
