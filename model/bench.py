@@ -36,7 +36,7 @@ OSDI = ROOT / "build" / "model" / "csa.osdi"
 F_PSRR = 1e6                    # the model_psrr_1mhz row
 F_JUDGED = (1e5, 3e6)           # the supply path is judged here and fitted elsewhere
 SUPPLY_SPAN = (1e3, 1e7)        # fit points, 20 a decade
-SUPPLY_GUARD = 0.05             # decades kept clear of each judged frequency
+SUPPLY_GUARD = 0.06             # decades kept clear of each judged frequency
 SUPPLY_FLOOR_UA = 20.0          # a bias left in its zero-current state draws almost nothing
 BAND = 0.015                    # V, the settling band of the function and wake-up rows
 INJECT = 10e-6                  # A into out with en low
@@ -454,8 +454,8 @@ def run():
         "transistor_bw_khz": bw_transistors / 1e3,
         "model_psrr_1mhz_db": psrr[F_PSRR][0],
         "transistor_psrr_1mhz_db": psrr[F_PSRR][1],
-        "psrr_err_db": max(abs(psrr[f][0] - psrr[f][1]) for f in F_JUDGED),
-        "settle_ratio": max(ratios.values()),
+        "psrr_err_db": fit.worst({f: abs(psrr[f][0] - psrr[f][1]) for f in F_JUDGED})[1],
+        "settle_ratio": fit.worst(ratios)[1],
     }
     for f in F_JUDGED:
         tag = f"{f / 1e3:g}khz" if f < 1e6 else f"{f / 1e6:g}mhz"

@@ -368,6 +368,14 @@ def slew(time, values, start, end, low, high):
     return 0.5 * abs(high - low) / (times[1] - times[0])
 
 
+def worst(figures):
+    """The largest of named figures, as (name, value)."""
+    if not figures:
+        raise FitError("no figures to pick from")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
 def ratio(model, transistors, name):
     """model / transistors of one settling time; the transistors' must be positive."""
     if not transistors > 0:

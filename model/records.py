@@ -55,8 +55,9 @@ def read_parameters(deck):
                 parameters[found.group(1)] = float(found.group(2))
             except ValueError:
                 raise RecordError(f"{deck}: unreadable '{line}'") from None
-    needed = {"rin", "ratio", "a0", "gbw", "f0", "zeta", "vos16", "dac_step", "psr0", "psr_fz", "psr_fp",
-              "vdd0", "vmid", "idd0"}
+    needed = {"rin", "ratio", "a0", "gbw", "f0", "zeta", "sr_rise", "sr_fall", "vos16", "dac_step", "vdd0", "psr_in",
+              "vmid", "vsat_lo", "vsat_hi", "vknee", "idd0", "idd_off", "roff", "t_wake"}
+    needed |= {f"psr_n{k}" for k in range(fit.SUPPLY_ORDER + 1)} | {f"psr_d{k}" for k in range(1, fit.SUPPLY_ORDER + 1)}
     if missing := sorted(needed - parameters.keys()):
         raise RecordError(f"{deck}: no {', '.join(missing)}")
     vdd = VDD.search(text)
@@ -147,7 +148,7 @@ def model_lines(parameters):
     values = "\n".join(f"+ {name}={value:.9g}" for name, value in parameters.items())
     return f""".model csa_va csa_model
 {values}
-nva sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd 0 csa_va
+nva sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa_va
 """
 
 
@@ -157,7 +158,7 @@ def trim_sources(vdd, code=MIDDLE):
 
 def drive(vdd, supply, shunt_p, shunt_n):
     """The ac bench's drive around the model: supply, the two shunt halves and ref through 50 Ohm, the trim
-    pins at code 16 and the 10 pF load. Each source's value is given as a SPICE source specification."""
+    pins at code 16, en high and the 10 pF load. Each source's value is given as a SPICE source specification."""
     return f"""vdd vdd 0 {supply}
 vsp vsp 0 {shunt_p}
 vsn vsn 0 {shunt_n}
@@ -166,6 +167,7 @@ rsn vsn sn 50
 vref vrefs 0 dc 0.9
 rref vrefs ref 50
 {trim_sources(vdd)}
+ven en 0 dc {vdd:g}
 cload out 0 10p"""
 
 
@@ -236,10 +238,11 @@ def write(path, rows, header):
     lines += ["## 1. Linearity, -25 to +25 mV at code 16", "",
               "Shunt voltage in 1 mV steps through the 50 Ohm drive, an operating point each. Gain is the least-squares "
               "line; its error is against 20 V/V; the deviation is the largest distance from that line, referred to "
-              "the input. Inside its output limits the model holds no nonlinear term (only the soft clamp near the rails), "
-              "so the deviation is numerical and the gain error is that of the finite loop gain and the 50 Ohm source "
-              "against the network's input resistor: this record does not show the transistors' nonlinearity, which "
-              "the gain bench (gain_error) measures.", "",
+              "the input. Between 0.4 and 1.4 V the model's only nonlinear term is the fall of its open-loop gain "
+              "towards the swing limits (g in model/csa.va), which moves out only through the loop's finite-gain "
+              "error, so the deviation is small and the gain error is that of the finite loop gain and the 50 Ohm "
+              "source against the network's input resistor: this record does not show the transistors' "
+              "nonlinearity, which the gain bench (gain_error) measures.", "",
               "| corner | gain (V/V) | gain error (%) | largest deviation (uV) | out at -25 / +25 mV (V) |",
               "|---|---|---|---|---|"]
     for row in rows:
@@ -249,8 +252,10 @@ def write(path, rows, header):
               f"{SHUNT_V * 1e3:g} mV peak {SHUNT_HZ / 1e3:g} kHz shunt sine", "",
               "Transient of 1.5 ms, the last 1 ms read on a 10 ns grid; each tone's amplitude by correlation over whole "
               "periods. The ripple's rejection is 20 log10(20 x ripple / ripple at out), referred to the input as "
-              "benches/psrr.sp refers it. The model is linear, so its harmonics are numerical residue, not distortion; "
-              "its ripple at 1 MHz repeats the transistors' PSRR at 1 MHz, to which the supply path is fitted.", "",
+              "benches/psrr.sp refers it. Inside its swing the model is linear but for the gain's fall near the limits, "
+              "which this 0.4 V peak does not reach, so its harmonics are numerical residue, not distortion; its ripple "
+              "at 1 MHz follows the supply path fitted to the transistors' curve from 1 kHz to 10 MHz, on whose fit "
+              "points 1 MHz lies.", "",
               "| corner | fundamental at out (mV) | ripple at out (uV) | ripple rejection (dB) | 2nd and 3rd harmonics, largest (dBc) |",
               "|---|---|---|---|---|"]
     for row in rows:

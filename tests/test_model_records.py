@@ -60,7 +60,7 @@ def test_calibration_both_orders(offsets, within):
 
 def test_read_parameters():
     parameters, vdd = records.read_parameters(CASES / "model_records.sp")
-    assert vdd == 1.62 and parameters["a0"] == 8278.91 and parameters["psr_fp"] == 210343
+    assert vdd == 1.62 and parameters["a0"] == 8278.91 and parameters["psr_d5"] == 0.0071 and parameters["roff"] == 842.1
 
 
 @pytest.mark.parametrize("case", ["model_records_noparam.sp", "model_records_garbled.sp", "model_records_missing.sp"])
@@ -76,3 +76,11 @@ def test_read_offsets():
         records.read_offsets(CASES / "model_offsets_short.csv")
     with pytest.raises(records.RecordError):
         records.read_offsets(CASES / "model_table_good.txt")
+
+
+def test_model_instance_takes_en_high():
+    # the model's port order is the top cell's, en before vdd, and the records drive en at vdd
+    parameters, vdd = records.read_parameters(CASES / "model_records.sp")
+    instance = [line for line in records.model_lines(parameters).splitlines() if line.startswith("nva")]
+    assert instance == ["nva sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa_va"]
+    assert "ven en 0 dc 1.62" in records.drive(vdd, "dc 1.62", "dc 0", "dc 0").splitlines()
