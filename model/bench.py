@@ -57,6 +57,8 @@ WINDOWS = (("powerup", "step", 0.0, 60e-6, 10e-6),
            ("over_rise", "over", 30e-6, 45e-6, 5e-6),
            ("over_fall", "over", 45e-6, 60e-6, 5e-6))
 WAKES = (("warm", 50e-6, 80e-6), ("cold", 50e-6, 80e-6))
+RUNS = ("step", "over", "warm", "cold")
+LAG_ROUNDS = 3
 
 
 # ------------------------------------------------------------------------------
@@ -87,35 +89,38 @@ let idd_swing = -i(vdd)
 wrdata {prefix}_swing.txt v(out) idd_swing"""
 
 
-def time_runs(prefix):
-    """The four transients that both circuits share, into PREFIX_step.txt, PREFIX_over.txt, PREFIX_warm.txt and
-    PREFIX_cold.txt. en follows drive.inc; the wake runs reset the circuit, which drops the shunt's pwl."""
-    return f"""* power-up at -15 mV, +15 mV at 60 us: the step bench's profile
+def time_runs(prefix, runs=RUNS):
+    """The transients that both circuits share, each into PREFIX_RUN.txt. en follows drive.inc; the wake runs
+    reset the circuit, which drops the shunt's pwl."""
+    blocks = {
+        "step": f"""* power-up at -15 mV, +15 mV at 60 us: the step bench's profile
 alter @vsp[pwl] = [ 0 -0.0075 60u -0.0075 60.01u 0.0075 ]
 alter @vsn[pwl] = [ 0  0.0075 60u  0.0075 60.01u -0.0075 ]
 tran 10n 100u
-wrdata {prefix}_step.txt v(out) i(vdd)
-* overdrive: power-up at -60 mV, +60 mV at 30 us, -60 mV at 45 us
+wrdata {prefix}_step.txt v(out) i(vdd)""",
+        "over": f"""* overdrive: power-up at -60 mV, +60 mV at 30 us, -60 mV at 45 us
 alter @vsp[pwl] = [ 0 -0.03 30u -0.03 30.01u 0.03 45u 0.03 45.01u -0.03 ]
 alter @vsn[pwl] = [ 0  0.03 30u  0.03 30.01u -0.03 45u -0.03 45.01u 0.03 ]
 tran 10n 60u
-wrdata {prefix}_over.txt v(out) i(vdd)
-* warm wake-up: en low from 30 to 50 us, as benches/wakeup.sp
+wrdata {prefix}_over.txt v(out) i(vdd)""",
+        "warm": f"""* warm wake-up: en low from 30 to 50 us, as benches/wakeup.sp
 alterparam en0 = 1
 alterparam en = 0
 alterparam ten = 30u
 alterparam ten2 = 50u
 reset
 tran 20n 80u
-wrdata {prefix}_warm.txt v(out) i(vdd)
-* cold wake-up: en low from power-up, high at 50 us
+wrdata {prefix}_warm.txt v(out) i(vdd)""",
+        "cold": f"""* cold wake-up: en low from power-up, high at 50 us
 alterparam en0 = 0
 alterparam en = 1
 alterparam ten = 50u
 alterparam ten2 = 1
 reset
 tran 20n 80u
-wrdata {prefix}_cold.txt v(out) i(vdd)"""
+wrdata {prefix}_cold.txt v(out) i(vdd)""",
+    }
+    return "\n".join(blocks[run] for run in runs)
 
 
 def loop_deck(header, netlist):
@@ -271,8 +276,8 @@ print model_out_c16
 """
 
 
-def model_time_deck(vdd, temp, parameters, prefix):
-    """model/csa.va in the transient deck's four profiles."""
+def model_time_deck(vdd, temp, parameters, prefix, runs=RUNS):
+    """model/csa.va in the transient deck's profiles."""
     return f"""* model: csa.va from power-up
 {model_cell(vdd, temp, parameters)}
 vdd    vdd   0 pwl(0 0 10u {{vdd}})
@@ -281,7 +286,7 @@ xdut   sp sn ref out {TRIM_PINS} en vdd 0 csa
 pre_osdi {OSDI}
 set wr_singlescale
 set wr_vecnames
-{time_runs(prefix)}
+{time_runs(prefix, runs)}
 .endc
 .end
 """
@@ -327,10 +332,10 @@ def corner():
             float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
 
 
-def transients(work, prefix):
-    """The four transient tables of one circuit: {run: (time, out, idd)}."""
+def transients(work, prefix, names=RUNS):
+    """The transient tables of one circuit: {run: (time, out, idd)}."""
     runs = {}
-    for run in ("step", "over", "warm", "cold"):
+    for run in names:
         time, vectors = fit.read_table(work / f"{prefix}_{run}.txt", ["v(out)", "i(vdd)"], "time", False)
         runs[run] = (time, vectors["v(out)"], -vectors["i(vdd)"])
     return runs
@@ -401,7 +406,7 @@ def run():
     shunt, out_swing, idd_swing = swing(work, "closed")
     if idd_swing[np.argmin(np.abs(shunt))] * 1e6 < SUPPLY_FLOOR_UA:
         raise fit.FitError("the swing sweep's operating point has a dead bias")
-    vsat_lo, vsat_hi, knee = fit.fit_swing(shunt, out_swing, vdd, opamp["a0"], beta, value["out_c16"])
+    vsat_lo, vsat_hi, knee_lo, knee_hi = fit.fit_swing(shunt, out_swing, vdd, opamp["a0"], beta, value["out_c16"])
 
     # transients: slew rates, settling, wake-up
     simulate(work, "time", transient_deck(header, netlist))
@@ -422,16 +427,19 @@ def run():
         **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
         **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
         # vmid at the transistors' own out at code 16: their finite loop gain is already inside vos16
-        "vmid": value["out_c16"], "vsat_lo": vsat_lo, "vsat_hi": vsat_hi, "vknee": knee,
+        "vmid": value["out_c16"], "vsat_lo": vsat_lo, "vsat_hi": vsat_hi, "vknee_lo": knee_lo,
+        "vknee_hi": knee_hi,
         "idd0": value["idd_ua"] * 1e-6, "idd_off": value["idd_off_ua"] * 1e-6, "roff": roff, "t_wake": t_wake,
     }
-    # the lag's first value assumes out follows the opening limit at once; one model run scales it to the
-    # transistors' warm wake-up, since the loop's own rise adds to it
-    simulate(work, "model_lag", model_time_deck(vdd, temp, parameters, "lag"))
-    first = settling_times(transients(work, "lag"), level)["warm"]
-    if first <= 0:
-        raise fit.FitError("the model woke at once with its first lag")
-    parameters["t_wake"] = t_wake * transistors["warm"] / first
+    # the lag's first value assumes out follows the opening limit at once; the loop's own rise adds to it, so
+    # the model's warm wake-up scales the lag to the transistors' in a few runs
+    for round in range(LAG_ROUNDS):
+        simulate(work, "model_lag", model_time_deck(vdd, temp, parameters, "lag", ("warm",)))
+        time, out, _ = transients(work, "lag", ("warm",))["warm"]
+        woke = fit.settling(time, out, WAKES[0][1], WAKES[0][2], level["warm"], BAND)
+        if woke <= 0:
+            raise fit.FitError(f"the model woke at once with a lag of {parameters['t_wake']:.3g} s")
+        parameters["t_wake"] *= transistors["warm"] / woke
 
     said = simulate(work, "model", model_deck(vdd, temp, parameters))
     model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
@@ -481,7 +489,8 @@ def run():
         "sr_fall_v_us": sr_fall / 1e6,
         "vsat_lo_mv": vsat_lo * 1e3,
         "vsat_hi_mv": vsat_hi * 1e3,
-        "vknee_mv": knee * 1e3,
+        "vknee_lo_mv": knee_lo * 1e3,
+        "vknee_hi_mv": knee_hi * 1e3,
         "out_min_mv": float(np.min(out_swing)) * 1e3,
         "out_max_mv": float(np.max(out_swing)) * 1e3,
         "model_out_min_mv": float(np.min(out_m)) * 1e3,

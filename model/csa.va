@@ -9,11 +9,11 @@
 //   network   sp -rin- inp -rf- ref,  sn -rin- inn -rf- out,  rf = ratio rin
 //   input     vd = V(inp, inn) + vos ratio / (1 + ratio) + psr_in (vdd - vdd0)
 //             vos = vos16 + dac_step (code - 16), code = trim4..trim0
-//   op-amp    dx/dt = g(x) sr tanh(wgbw vd / sr) - wp1 (x - vmid),
-//             wp1 = wgbw / a0; g = 1 - exp(-(hi - x) / vknee) for a rising
-//             drive (lo alike for a falling one) goes to 0 at the limit and
-//             below 0 past it, so x never winds up past [lo, hi], and the
-//             gain falls near the limits as a0 g
+//   op-amp    g dx/dt = g don sr tanh(wgbw vd / sr) - wp1 (x - vmid),
+//             wp1 = wgbw / a0; for a rising drive g = 1 at vmid, falling to 0
+//             at hi as 1 - exp(-(hi - x) / vknee_hi) and below 0 past it (a
+//             falling drive alike at lo), so the DC gain is a0 g, the
+//             gain-bandwidth holds, and x never winds up past the limits
 //   pair      p2 = x / (1 + 2 zeta s / w0 + s^2 / w0^2)
 //   supply    y = N(S) / D(S) (vdd - vdd0), S = s / (2 pi 1 MHz), at the
 //             op-amp's output; with psr_in the loop divides both by 1 + T
@@ -67,9 +67,10 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
 
     // output swing                                       source: swing deck
     parameter real vmid     = 0.9;                     // V, out at code 16 (closed deck)
-    parameter real vsat_lo  = 0.1e-3   from [0:inf);   // V above vss, lowest out
-    parameter real vsat_hi  = 3e-3     from [0:inf);   // V below vdd, highest out
-    parameter real vknee    = 0.16     from (0:inf);   // V, gain loss near the limits
+    parameter real vsat_lo  = 0.1e-3   from [0:inf);   // V above vss, out at -60 mV
+    parameter real vsat_hi  = 3e-3     from [0:inf);   // V below vdd, out at +60 mV
+    parameter real vknee_lo = 0.1      from (0:inf);   // V, gain's fall towards vsat_lo
+    parameter real vknee_hi = 0.15     from (0:inf);   // V, gain's fall towards vsat_hi
     parameter real rout     = 10       from (0:inf);   // Ohm, set: the loop holds out
 
     // supply current and shutdown                        source: closed and wake decks
@@ -79,7 +80,7 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
     parameter real t_wake   = 5.4e-6   from (0:inf);   // s, lag fitted to the warm wake
     parameter real t_sleep  = 10e-9    from (0:inf);   // s, set: no row times the fall
 
-    real code, vos, vd, wgbw, wp1, w0, wr, sr, drive, state, rest, lo, hi, gate;
+    real code, vos, vd, wgbw, wp1, w0, wr, sr, drive, state, rest, lo, hi, gain, hold;
     real u, top, ysup, on, target, tau, idrive, ishunt;
 
     analog begin
@@ -112,18 +113,23 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
         u  = V(vdd, vss) - vdd0;
         vd = V(inp, inn) + vos * ratio / (1 + ratio) + psr_in * u;
 
-        // bounded, slewing integrator
+        // slewing integrator, held inside [lo, hi]. Its leak grows as the gain falls to a0 g near a limit; the
+        // equation is written times g, since a leak over g leaves ngspice a residual it does not see.
         wgbw  = `M_TWO_PI * gbw;
         wp1   = wgbw / a0;
         state = V(x);
+        rest  = min(max(vmid, lo), hi);
         sr    = (vd > 0) ? sr_rise : sr_fall;
-        drive = sr * tanh(wgbw * vd / sr);
+        drive = on * sr * tanh(wgbw * vd / sr);
         if (drive > 0)
-            gate = (state < hi) ? 1 - exp((state - hi) / vknee) : (hi - state) / vknee;
+            gain = ((state < hi) ? 1 - exp((state - hi) / vknee_hi) : (hi - state) / vknee_hi)
+                 / (1 - exp(-max(hi - rest, 1e-3) / vknee_hi));
         else
-            gate = (state > lo) ? 1 - exp((lo - state) / vknee) : (state - lo) / vknee;
-        rest = min(max(vmid, lo), hi);
-        I(x) <+ ddt(V(x)) / wgbw - (gate * drive - wp1 * (state - rest)) / wgbw;
+            gain = ((state > lo) ? 1 - exp((lo - state) / vknee_lo) : (state - lo) / vknee_lo)
+                 / (1 - exp(-max(rest - lo, 1e-3) / vknee_lo));
+        gain  = min(gain, 1);
+        hold  = (gain + sqrt(gain * gain + 4e-6)) / 2;
+        I(x) <+ hold * ddt(V(x)) / wgbw - (gain * drive - wp1 * (state - rest)) / wgbw;
 
         // non-dominant pair
         w0 = `M_TWO_PI * f0;

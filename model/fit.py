@@ -398,16 +398,26 @@ def wake_lag(wake, level, top, band):
 # swing and shutdown
 # ------------------------------------------------------------------------------
 
-def fit_swing(shunt, out, vdd, a0, beta, vmid, inner=0.025, least=0.2e-3, most=0.9):
-    """vsat_lo, vsat_hi and vknee from out against the shunt voltage, swept past both rails in closed loop.
+def swing_gain(x, lo, hi, knee_lo, knee_hi, vmid):
+    """The model's share g of its open-loop gain at out = x: 1 at vmid, 0 at lo and hi, as model/csa.va."""
+    if x > vmid:
+        return (1 - math.exp((x - hi) / knee_hi)) / (1 - math.exp((vmid - hi) / knee_hi))
+    return (1 - math.exp((lo - x) / knee_lo)) / (1 - math.exp((lo - vmid) / knee_lo))
+    # in the model the side follows the drive's sign, which at a DC point is the side of vmid that x is on
 
-    The line is fitted over |shunt| <= inner. In the model the gain near the
-    limits is a0 g(x), g = 1 - exp(-(hi - x) / vknee) (lo alike), so a point
-    that lies d below the line has 1/g = 1 + d a0 beta / (x - vmid), and
-    x = hi + vknee ln(1 - g) on the high side, x = lo - vknee ln(1 - g) on
-    the low side: one linear least-squares fit of hi, lo and vknee over the
-    points whose departure exceeds `least` (V) and whose g is under `most`.
-    vsat_lo below vss reads 0.
+
+def fit_swing(shunt, out, vdd, a0, beta, vmid, inner=0.005, least=0.2e-3, most=0.9, rounds=30):
+    """vsat_lo, vsat_hi and the two knees from out against the shunt voltage, swept past both rails in closed loop.
+
+    The line is fitted over |shunt| <= inner, where g is 1. In the model the DC gain at
+    out = x is a0 g(x) (swing_gain), so a point that lies d off the line has
+    1 / g = 1 + d a0 beta / (x - vmid), and on the high side
+    x - hi = knee ln(1 - c g), c = 1 - exp((vmid - hi) / knee), the low side
+    alike: knee by least squares through the limit over the points whose
+    departure exceeds `least` (V) and whose g is under `most`. The limit
+    starts at out at the sweep's end and is moved out by the gain left
+    there; c and the limit are renewed with each knee. vsat_lo below vss
+    reads 0. Returns (vsat_lo, vsat_hi, knee_lo, knee_hi).
     """
     shunt, out = np.asarray(shunt, dtype=float), np.asarray(out, dtype=float)
     if shunt.shape != out.shape or shunt.size < 10 or np.any(np.diff(shunt) <= 0):
@@ -418,21 +428,31 @@ def fit_swing(shunt, out, vdd, a0, beta, vmid, inner=0.025, least=0.2e-3, most=0
     slope, intercept = np.polyfit(shunt[centre], out[centre], 1)
     if slope <= 0:
         raise FitError(f"out falls with the shunt voltage ({slope:.3g} V/V)")
+    lo, hi = out[0], out[-1]
+    if not lo < vmid < hi:
+        raise FitError(f"out at the sweep's ends, {lo:.4g} and {hi:.4g} V, does not span vmid {vmid:.4g} V")
     departure = slope * shunt + intercept - out
-    rows, values = [], []
-    for side, sign in (("high", 1.0), ("low", -1.0)):
+    knees, limits = {}, {}
+    for side, sign, limit in (("high", 1.0, hi), ("low", -1.0, lo)):
         pick = (np.sign(shunt) == sign) & (sign * departure > least) & (sign * (out - vmid) > 0)
         gain = 1 / (1 + departure[pick] * a0 * beta / (out[pick] - vmid))
-        pick_gain = gain < most
-        if pick_gain.sum() < 2:
+        keep = gain < most
+        if keep.sum() < 2:
             raise FitError(f"fewer than two points past the {side} knee: the sweep does not reach the rail")
-        for x, g in zip(out[pick][pick_gain], gain[pick_gain]):
-            rows.append([1.0, 0.0, math.log(1 - g)] if sign > 0 else [0.0, 1.0, -math.log(1 - g)])
-            values.append(x)
-    (hi, lo, knee), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-    if not (knee > 0 and hi > lo and hi <= vdd + 0.05):
-        raise FitError(f"swing fit gives lo {lo:.4g} V, hi {hi:.4g} V, knee {knee:.3g} V")
-    return max(lo, 0.0), vdd - hi, knee
+        x, g = out[pick][keep], gain[keep]
+        end = 0 if sign < 0 else -1
+        end_gain = 1 / (1 + departure[end] * a0 * beta / (out[end] - vmid))
+        knee = 0.1
+        for _ in range(rounds):
+            share = 1 - math.exp(-abs(limit - vmid) / knee)
+            regressor = np.log(1 - share * g)
+            knee = float(sign * np.sum(regressor * (x - limit)) / np.sum(regressor ** 2))
+            if not knee > 0:
+                raise FitError(f"the {side} knee fits {knee:.3g} V")
+            # the sweep's end lies inside the limit by the gain left there
+            limit = out[end] - sign * knee * math.log(1 - share * end_gain)
+        knees[side], limits[side] = knee, limit
+    return max(limits["low"], 0.0), vdd - limits["high"], knees["low"], knees["high"]
 
 
 def off_resistance(out0, out1, current, rin, ratio, rsource=50.0):

@@ -56,7 +56,7 @@ def read_parameters(deck):
             except ValueError:
                 raise RecordError(f"{deck}: unreadable '{line}'") from None
     needed = {"rin", "ratio", "a0", "gbw", "f0", "zeta", "sr_rise", "sr_fall", "vos16", "dac_step", "vdd0", "psr_in",
-              "vmid", "vsat_lo", "vsat_hi", "vknee", "idd0", "idd_off", "roff", "t_wake"}
+              "vmid", "vsat_lo", "vsat_hi", "vknee_lo", "vknee_hi", "idd0", "idd_off", "roff", "t_wake"}
     needed |= {f"psr_n{k}" for k in range(fit.SUPPLY_ORDER + 1)} | {f"psr_d{k}" for k in range(1, fit.SUPPLY_ORDER + 1)}
     if missing := sorted(needed - parameters.keys()):
         raise RecordError(f"{deck}: no {', '.join(missing)}")

@@ -260,19 +260,16 @@ def test_ratio_needs_a_transistor_time():
 # swing and shutdown
 # ------------------------------------------------------------------------------
 
-def swing_curve(shunt, lo, hi, knee, a0=1e5, beta=1 / 21, vmid=0.9):
+def swing_curve(shunt, lo, hi, knee_lo, knee_hi, a0=1e5, beta=1 / 21, vmid=0.9):
     """out of the model's DC equation: line - x = (x - vmid) / (a0 beta) (1 / g(x) - 1), by bisection."""
     line = vmid + 20 * shunt
-
-    def gain(x):
-        return (1 - math.exp((x - hi) / knee)) if x > vmid else (1 - math.exp((lo - x) / knee))
-
     out = []
     for target in line:
         a, b = (vmid, hi) if target > vmid else (lo, vmid)
         for _ in range(200):
             x = (a + b) / 2
-            miss = target - x - (x - vmid) / (a0 * beta) * (1 / max(gain(x), 1e-300) - 1)
+            gain = max(fit.swing_gain(x, lo, hi, knee_lo, knee_hi, vmid), 1e-300)
+            miss = target - x - (x - vmid) / (a0 * beta) * (1 / gain - 1)
             if (miss > 0) == (target > vmid):
                 a, b = (x, b) if target > vmid else (a, x)
             else:
@@ -281,14 +278,25 @@ def swing_curve(shunt, lo, hi, knee, a0=1e5, beta=1 / 21, vmid=0.9):
     return np.array(out)
 
 
-@pytest.mark.parametrize("lo, hi, knee", [(0.004, 1.79, 0.15), (0.03, 1.60, 0.06)])
-def test_fit_swing_recovers_known_limits(lo, hi, knee):
+@pytest.mark.parametrize("lo, hi, knee_lo, knee_hi", [(0.004, 1.79, 0.4, 0.15), (0.03, 1.60, 0.06, 0.3)])
+def test_fit_swing_recovers_known_limits_and_knees(lo, hi, knee_lo, knee_hi):
     shunt = np.arange(-0.06, 0.0605, 0.001)
-    out = swing_curve(shunt, lo, hi, knee)
-    vsat_lo, vsat_hi, found = fit.fit_swing(shunt, out, 1.8, 1e5, 1 / 21, 0.9)
-    assert vsat_lo == pytest.approx(lo, abs=1e-4)
-    assert vsat_hi == pytest.approx(1.8 - hi, abs=1e-4)
-    assert found == pytest.approx(knee, rel=0.02)
+    out = swing_curve(shunt, lo, hi, knee_lo, knee_hi)
+    vsat_lo, vsat_hi, found_lo, found_hi = fit.fit_swing(shunt, out, 1.8, 1e5, 1 / 21, 0.9)
+    assert vsat_lo == pytest.approx(lo, abs=10e-6)
+    assert vsat_hi == pytest.approx(1.8 - hi, abs=10e-6)
+    # the central line still leans a little on a wide knee's tail
+    assert found_lo == pytest.approx(knee_lo, rel=0.02)
+    assert found_hi == pytest.approx(knee_hi, rel=0.02)
+
+
+def test_swing_gain_is_one_at_vmid_and_zero_at_the_limits():
+    for knees in ((0.1, 0.3), (0.3, 0.1)):
+        assert fit.swing_gain(0.9, 0.01, 1.79, *knees, 0.9) == pytest.approx(1.0)
+        assert fit.swing_gain(1.79, 0.01, 1.79, *knees, 0.9) == pytest.approx(0.0, abs=1e-12)
+        assert fit.swing_gain(0.01, 0.01, 1.79, *knees, 0.9) == pytest.approx(0.0, abs=1e-12)
+    # the high side follows knee_hi alone
+    assert fit.swing_gain(1.6, 0.01, 1.79, 0.1, 0.3, 0.9) != pytest.approx(fit.swing_gain(1.6, 0.01, 1.79, 0.3, 0.1, 0.9))
 
 
 def test_fit_swing_refuses_a_sweep_short_of_the_rails():
@@ -514,7 +522,7 @@ N, D = supply_path(POLES, ZEROS, 0.04)
 PARAMETERS = {"rin": 30e3, "ratio": 20.0, "a0": 20000.0, "gbw": 14e6, "f0": 5e6, "zeta": 0.7,
               "sr_rise": 2e6, "sr_fall": 3e6, "vos16": -200e-6, "dac_step": 620e-6, "vdd0": 1.8, "psr_in": 5e-6,
               **{f"psr_n{k}": N[k] for k in range(6)}, **{f"psr_d{k}": D[k] for k in range(1, 6)},
-              "vmid": 0.9, "vsat_lo": 0.02, "vsat_hi": 0.05, "vknee": 0.1, "rout": 10.0,
+              "vmid": 0.9, "vsat_lo": 0.02, "vsat_hi": 0.05, "vknee_lo": 0.1, "vknee_hi": 0.15, "rout": 10.0,
               "idd0": 108e-6, "idd_off": 1e-6, "roff": 1e3, "t_wake": 10e-6, "t_sleep": 10e-9}
 OPAMP_OF = {name: PARAMETERS[name] for name in ("a0", "gbw", "f0", "zeta")}
 
@@ -552,15 +560,17 @@ def test_model_trim_code_moves_out_by_the_step(osdi, tmp_path, code):
     assert values["out_dc"] == pytest.approx((0.9 + 20 * vos + 21 * vmid / a0) / (1 + 21 / a0), abs=20e-6)
 
 
-@pytest.mark.parametrize("vsh, limit", [(0.2, 1.8 - 0.05), (-0.2, 0.02)])
-def test_model_output_limits(osdi, tmp_path, vsh, limit):
-    # deep past a limit the drive is the slew rate, and g sr = wp1 (x - vmid) holds x at limit + knee ln(1 - g)
-    # less rout times what out sources into the network, to sn at -vsh / 2
+@pytest.mark.parametrize("vsh, limit, knee", [(0.2, 1.8 - 0.05, "vknee_hi"), (-0.2, 0.02, "vknee_lo")])
+def test_model_output_limits(osdi, tmp_path, vsh, limit, knee):
+    # deep past a limit the drive is the slew rate, and sr = wp1 (x - vmid) / g holds x where
+    # g = (1 - exp(-|limit - x| / knee)) / (1 - exp(-|limit - vmid| / knee)); less rout times what out sources
+    # into the network, to sn at -vsh / 2
     values, *_ = run_model(tmp_path, osdi, PARAMETERS, vsh=vsh)
     wp1 = 2 * math.pi * PARAMETERS["gbw"] / PARAMETERS["a0"]
     rate = PARAMETERS["sr_rise"] if vsh > 0 else PARAMETERS["sr_fall"]
-    gate = wp1 * abs(limit - PARAMETERS["vmid"]) / rate
-    expected = limit - math.copysign(1, vsh) * PARAMETERS["vknee"] * -math.log(1 - gate)
+    width = PARAMETERS[knee]
+    gain = wp1 * abs(limit - PARAMETERS["vmid"]) / rate * (1 - math.exp(-abs(limit - PARAMETERS["vmid"]) / width))
+    expected = limit - math.copysign(1, vsh) * width * -math.log(1 - gain)
     expected -= (expected + vsh / 2) / ((1 + PARAMETERS["ratio"]) * PARAMETERS["rin"]) * PARAMETERS["rout"]
     assert values["out_dc"] == pytest.approx(expected, abs=5e-6)
 
@@ -594,7 +604,7 @@ def test_model_off_state(osdi, tmp_path):
 def test_model_wakes_with_its_lag(osdi, tmp_path):
     # en rises at 5 us; the upper limit opens as (vdd - vsat_hi) (1 - exp(-t / t_wake)), and out enters 15 mV of
     # its level when the limit reaches it. A slow lag, a fast loop and a sharp knee keep out on the limit.
-    parameters = PARAMETERS | {"t_wake": 30e-6, "sr_rise": 20e6, "vknee": 0.02}
+    parameters = PARAMETERS | {"t_wake": 30e-6, "sr_rise": 20e6, "vknee_hi": 0.02}
     time, out = run_transient(tmp_path, osdi, parameters, "0 0 1 0", "0 0 5u 0 5.01u 1.8", 150e-6)
     level = np.interp(149e-6, time, out)
     expected = -parameters["t_wake"] * math.log(1 - (level - 0.015) / (1.8 - parameters["vsat_hi"]))

@@ -28,7 +28,8 @@
 + vmid=0.81
 + vsat_lo=0
 + vsat_hi=0.0031
-+ vknee=0.151
++ vknee_lo=0.47
++ vknee_hi=0.151
 + idd0=0.000156284
 + idd_off=1.4e-06
 + roff=842.1
