@@ -126,12 +126,16 @@ extraction: netlists layout $(CI_RUN)/spec/values.csv
 
 # records by the Verilog-A model at the five corners, its parameters fitted by the bench `model`: linearity
 # over -25..+25 mV, the output spectrum with a 1 MHz supply ripple, and the trim calibration over 1000 offsets
-# drawn from doc/records/montecarlo.csv
+# drawn from doc/records/montecarlo.csv. NETLIST=schematic fits the model to the schematic core.
+NETLIST ?= extracted
+MODEL_SIM  = $(if $(filter schematic,$(NETLIST)),--schematic --samples 0,)
+MODEL_FROM = $(if $(filter schematic,$(NETLIST)),schematic of every cell,extracted core in the schematic bias and network)
+
 model-records: netlists layout model
 	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
-	signoff sim signoff/csa.toml model -j $(JOBS) --out build/records/model || status=$$?; \
+	signoff sim signoff/csa.toml model $(MODEL_SIM) -j $(JOBS) --out build/records/model || status=$$?; \
 	$(PYTHON) model/records.py --run build/records/model/spec --samples 1000 --out doc/records/model.md \
-	  --describe "signoff sim signoff/csa.toml model -j $(JOBS) on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'), extracted core in the schematic bias and network, exit status $$status"
+	  --describe "signoff sim signoff/csa.toml model $(MODEL_SIM) -j $(JOBS) on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(MODEL_FROM), exit status $$status"
 
 # the datasheet's figures and typical curves: every bench and the model with the extracted core at the five corners,
 # the closed loop on the schematic beside it, and doc/plots.py's PNGs from their curve files (matplotlib draws them
