@@ -7,15 +7,16 @@
 // parameter names the deck of model/bench.py and the figure it comes from.
 //
 //   network   sp -rin- inp -rf- ref,  sn -rin- inn -rf- out,  rf = ratio rin
-//   input     vd = V(inp, inn) + vos ratio / (1 + ratio) + psr_in (vdd - vdd0)
+//   input     vd = V(inp, inn) + vos ratio / (1 + ratio) + psr_in u,
+//             u = vdd - vdd0 within +-0.2 V
 //             vos = vos16 + dac_step (code - 16), code = trim4..trim0
-//   op-amp    g dx/dt = g don sr tanh(wgbw vd / sr) - wp1 (x - vmid),
+//   op-amp    g dx/dt = g don sr tanh(wgbw vd / sr) - wp1 (x - vmid) / don,
 //             wp1 = wgbw / a0; for a rising drive g = 1 at vmid, falling to 0
 //             at hi as 1 - exp(-(hi - x) / vknee_hi) and below 0 past it (a
 //             falling drive alike at lo), so the DC gain is a0 g, the
 //             gain-bandwidth holds, and x never winds up past the limits
 //   pair      p2 = x / (1 + 2 zeta s / w0 + s^2 / w0^2)
-//   supply    y = N(S) / D(S) (vdd - vdd0), S = s / (2 pi 1 MHz), at the
+//   supply    y = N(S) / D(S) u, S = s / (2 pi 1 MHz), at the
 //             op-amp's output; with psr_in the loop divides both by 1 + T
 //   output    out = p2 + y through rout, or held to vss through roff when off
 //   enable    don/dt = (en - don) / t_wake rising, / t_sleep falling;
@@ -90,8 +91,8 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
         I(sn, inn)  <+ V(sn, inn) / rin;
         I(inn, out) <+ V(inn, out) / (ratio * rin);
 
-        // enable lag; en reads 1 above vdd/2
-        target = 1 / (1 + exp(-(V(en, vss) - V(vdd, vss) / 2) / 0.02));
+        // enable lag; en reads 1 above vdd/2 and above 0.3 V, so an unpowered part is off
+        target = 1 / (1 + exp(-(V(en, vss) - max(V(vdd, vss) / 2, 0.3)) / 0.02));
         tau = (target > V(don)) ? t_wake : t_sleep;
         I(don) <+ ddt(V(don)) - (target - V(don)) / tau;
         on = min(max(V(don), 0), 1);
@@ -109,8 +110,8 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
         if (V(trim4, vss) > V(vdd, vss) / 2) code = code + 16;
         vos = vos16 + dac_step * (code - 16);
 
-        // op-amp input
-        u  = V(vdd, vss) - vdd0;
+        // op-amp input; the supply path is linear within 0.2 V of vdd0 and held there beyond
+        u  = min(max(V(vdd, vss) - vdd0, -0.2), 0.2);
         vd = V(inp, inn) + vos * ratio / (1 + ratio) + psr_in * u;
 
         // slewing integrator, held inside [lo, hi]. Its leak grows as the gain falls to a0 g near a limit; the
@@ -127,9 +128,11 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
         else
             gain = ((state > lo) ? 1 - exp((lo - state) / vknee_lo) : (state - lo) / vknee_lo)
                  / (1 - exp(-max(rest - lo, 1e-3) / vknee_lo));
-        gain  = min(gain, 1);
-        hold  = (gain + sqrt(gain * gain + 4e-6)) / 2;
-        I(x) <+ hold * ddt(V(x)) / wgbw - (gain * drive - wp1 * (state - rest)) / wgbw;
+        // g and its floor as the state's capacitance are bounded, so the wall past a limit stays a few ns
+        gain  = min(max(gain, -1), 1);
+        hold  = max(gain, 0.02);
+        // the leak over don pulls the state to rest while off, so it wakes from there
+        I(x) <+ hold * ddt(V(x)) / wgbw - (gain * drive - wp1 / max(on, 1e-3) * (state - rest)) / wgbw;
 
         // non-dominant pair
         w0 = `M_TWO_PI * f0;
