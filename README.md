@@ -70,6 +70,7 @@ schematic (`signoff/csa_schematic.toml`). The runs behind the figures below are 
 | D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 6604679 | extracted core |
 | E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 6604679 | schematic |
 | X | `make extraction`, 2026-12-25, commit bcc4f26 (`doc/records/extraction.md`) | schematic beside extracted core |
+| M | `make model-records NETLIST=schematic JOBS=2` (`signoff sim signoff/csa.toml model --schematic`), 2026-12-26, commit 2751a4d (`doc/records/model.md`, `model/README.md`) | schematic |
 
 The five locked corners are tt; ss at 1.62 V and -40 C with high resistors and capacitors (`ss_cold`); ff at
 1.98 V and 105 C with low ones (`ff_hot`); ff at 1.62 V and 105 C with low ones (`ff_hot_lv`); and the kit's fs
@@ -77,7 +78,9 @@ skew (slow NMOS, fast PMOS) at 1.62 V and 105 C with low ones (`fs_hot_lv`). The
 figure over them and where it falls. Offset rows use 20 fixed-seed mismatch samples at tt. The schematic column
 is the worst figure of the same row with the core as a schematic (run X). In run C the bench `model` fits the
 Verilog-A model at each corner from block simulations of the transistors and runs it in the ac bench's circuit;
-the two rows marked model judge the model.
+the rows marked model judge the model. The model gained the en pin and was refitted after run C, so its two
+newer rows come from run M on the schematic. The drawn core has no en pin yet, so they have no extracted
+figure.
 
 | row | limit | worst, extracted core | where | worst, schematic | run |
 |---|---|---|---|---|---|
@@ -94,6 +97,8 @@ the two rows marked model judge the model.
 | `startup` from the zero-current state, codes 0, 16 and 31 | at most 50 us | 19.8 us | ss_cold | 17.6 us | C |
 | `model_bandwidth`: the model's closed-loop bandwidth against the transistors' | at most 10 % | 1.08 % (model against extracted core) | fs_hot_lv | | C |
 | `model_psrr_1mhz` (project row): the model's PSRR at 1 MHz, code 16 | at least 30 dB | 45.5 dB (model) | fs_hot_lv | | C |
+| `model_psrr_error` (project row): the model's PSRR at 100 kHz and 3 MHz against the transistors', code 16 | at most 3 dB | not run yet | | 0.08 dB (model against schematic), tt | M |
+| `model_settling` (project row): the model's settling from power-up, after the step and after a -60..+60..-60 mV overdrive, over the transistors' | at most 2 | not run yet | | 1.28 (model against schematic), ss_cold | M |
 | `dac_step_min` / `dac_step_max` | 540 / 700 uV | 591 / 660 uV | ss_cold / fs_hot_lv | 588 / 668 uV | C |
 | `dac_monotonic` | 1 | 1 | every corner | 1 | C |
 | `dac_range_pos` / `dac_range_neg` | 8100 / 8600 uV | 8889 / 9480 uV | ss_cold | 8838 / 9426 uV | C |
@@ -145,7 +150,8 @@ histogram `doc/offset_histogram.png`, each
 row's worst figure on the schematic beside the extracted core (`make extraction`, with the fold-to-trim
 coupling of the drawn DAC), and the records by the Verilog-A model fitted at the five corners (`make
 model-records`, `doc/records/model.md`: linearity over the shunt range, the output spectrum with a 1 MHz supply
-ripple, and trim calibration over 1000 drawn offsets, every figure from the model).
+ripple, and trim calibration over 1000 drawn offsets, every figure from the model; run M fitted the model to
+the schematic, since the drawn core has no en pin yet).
 
 ## 4. Layout
 

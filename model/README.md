@@ -1,73 +1,183 @@
 # Verilog-A model of bilby-sense
 
 `csa.va` is a behavioural model of the whole amplifier, with the ports of the transistor top cell `csa`
-(`sp sn ref out trim0 trim1 trim2 trim3 trim4 vdd vss`), so it stands in the `ac` bench's circuit. It is
-continuous-time only: OpenVAF compiles it (`make model` writes `build/model/csa.osdi`) and ngspice loads it
-with `pre_osdi`.
+(`sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd vss`), so it stands in any bench's circuit in place of the
+transistors. It is continuous-time only: OpenVAF compiles it (`make model` writes `build/model/csa.osdi`) and
+ngspice loads it with `pre_osdi`. The bench `model` of `signoff/csa.toml` (`model/bench.py`) fits every
+parameter at the corner from block simulations of the transistors that it runs itself, then runs the model in
+the same decks and compares the two.
+
+## 1. Equations
+
+The model is the gain network, one op-amp with a bounded, slewing dominant state and a fitted non-dominant
+pair, a supply path with an input and an output term, and an enable with one lag. The table gives each part.
+All levels of the op-amp's states are above vss.
 
 | part | equation | parameters |
 |---|---|---|
 | network | `sp -rin- inp -rf- ref`, `sn -rin- inn -rf- out`, `rf = ratio rin` | `rin`, `ratio` |
 | offset | `vos = vos16 + dac_step (code - 16)`, referred to the shunt input; at the op-amp's input `vos ratio / (1 + ratio)` | `vos16`, `dac_step` |
 | trim code | `code` = trim4..trim0, a pin above vdd/2 reads 1 | |
-| op-amp | `A(s) = a0 / ((1 + s a0 / (2 pi gbw)) (1 + 2 zeta s / w0 + s^2 / w0^2))`, `w0 = 2 pi f0` | `a0`, `gbw`, `f0`, `zeta` |
-| supply | `psr0 (vdd - vdd0) (1 + s / (2 pi psr_fz)) / (1 + s / (2 pi psr_fp))`, added at the op-amp's output, so the loop divides it by `1 + T` | `psr0`, `psr_fz`, `psr_fp`, `vdd0` |
-| output | `vmid + A(s) vd + supply`, held between `vss + vsat_lo` and `vdd - vsat_hi` by a soft clamp of width `vknee`, through `rout` | `vmid`, `vsat_lo`, `vsat_hi`, `vknee`, `rout` |
-| supply current | `idd0` from vdd to vss | `idd0` |
+| enable | `don` follows `en` (1 above vdd/2 and 0.3 V) with the lag `t_wake` rising and `t_sleep` falling | `t_wake`, `t_sleep` |
+| limits | `lo = don vsat_lo`, `hi = don (vdd - vsat_hi)` | `vsat_lo`, `vsat_hi` |
+| op-amp input | `vd = V(inp, inn) + vos ratio / (1 + ratio) + psr_in u`, `u = vdd - vdd0` held within +-0.2 V | `psr_in`, `vdd0` |
+| dominant state | `g dx/dt = g don sr tanh(wgbw vd / sr) - wp1 (x - rest) / don`, `wgbw = 2 pi gbw`, `wp1 = wgbw / a0`, `rest = vmid` held within `[lo, hi]`, `sr = sr_rise` for `vd > 0`, else `sr_fall` | `a0`, `gbw`, `sr_rise`, `sr_fall`, `vmid` |
+| gain near the limits | for a rising drive `g = (1 - exp((x - hi) / vknee_hi)) / (1 - exp((rest - hi) / vknee_hi))`, 1 at most, 0 at `hi`, negative past it (a falling drive alike with `lo`, `vknee_lo`); the DC gain is `a0 g` and the gain-bandwidth holds | `vknee_lo`, `vknee_hi` |
+| pair | `p2 = x / (1 + 2 zeta s / w0 + s^2 / w0^2)`, `w0 = 2 pi f0` | `f0`, `zeta` |
+| supply, output term | `y = N(S) / D(S) u`, `S = s / (2 pi 1 MHz)`, `N = n0 + n1 S + .. + n5 S^5`, `D = 1 + d1 S + .. + d5 S^5` | `psr_n0`..`psr_n5`, `psr_d1`..`psr_d5` |
+| output | `out` driven to `p2 + y` through `rout` with weight `don`, and to vss through `roff` with weight `1 - don` | `rout`, `roff` |
+| supply current | `don idd0 + (1 - don) idd_off` from vdd to vss, and whatever `out` sources comes from vdd, whatever it sinks goes to vss | `idd0`, `idd_off` |
 
-The output limits (`vsat_lo` 0.1 V, `vsat_hi` 0.15 V, `vknee` 20 mV) and `rout` (10 Ohm) are set, not
-fitted: no bench measures the transistors' swing limits for the model, and the limits lie outside the 0.4 to
-1.4 V range that the model's rows and records use.
+Because `g` falls to 0 at a limit and below it past the limit, the state `x` cannot wind up: an overdrive of
+any length leaves it at the limit, and the output leaves the limit at the slew rate as soon as the input turns.
+The closed-loop supply transfer is `(A psr_in + N / D) / (1 + A beta)`, with `A` the op-amp's gain and `beta`
+the network's feedback factor: the input term carries the flat input-referred rejection at low frequency,
+and the output term the rest. The state equation is written times `g` (not the leak over `g`) because ngspice
+judges convergence by node voltages, and a leak over a `g` near 0 left it an operating point whose residual it
+never saw.
 
-The loop's 10 pF load and the op-amp's input capacitance are not separate elements: the fit measures the
-loop with them in place, so they are inside `a0`, `gbw`, `f0` and `zeta`.
+Two parameters are set, not fitted: `rout` (10 Ohm, inside a loop that holds out) and `t_sleep` (10 ns; no
+row times the output's fall, which `roff` and the load set).
 
-## Fit and comparison (`model/bench.py`, bench `model` of `signoff/csa.toml`)
+## 2. Fit (`model/bench.py`)
 
-At each corner, with the netlist that signoff gives (the extracted core in the schematic bias and network):
+At each corner, with the netlist that signoff gives, the bench runs these transistor decks, fits, and then runs
+the model in the same drive:
 
-1. the loop gain of the gain-of-20 loop with 10 pF, broken between the core's output and the network's,
-   by Tian's two injections; `T(f)` from 10 Hz up to three times the crossover is fitted by least squares on
-   its complex logarithm to `t0 / ((1 + j f/fp1) (1 + 2 zeta j f/f0 - (f/f0)^2))`; then `a0 = t0 / beta`
-   with `beta = (rin + 50) / (rin + 50 + rf)` and `gbw = a0 fp1`;
-2. the whole circuit in the ac bench's drive: idle current averaged from 40 to 60 us after a supply ramp;
-   `out` at codes 0, 16 and 31 gives `vos16 = (out16 - ref) / ratio` and `dac_step = (out31 - out0) / (31 ratio)`;
-   one network leg at +20 mV gives `rin` and `ratio`; the supply-to-out transfer at 100 Hz and 1 MHz
-   gives `psr0` and one pole or zero, through the fitted model's own `1 / (1 + T)`;
-3. the model in the same circuit: its -3 dB bandwidth against the transistors' (the transistors' closed-loop
-   bandwidth is measured in step 2 and used only for the comparison), and its PSRR at 1 MHz, referred to the
-   input as `benches/psrr.sp` refers it. `curve_model_ac.txt` in the run's folder holds the model's
-   closed-loop response (Hz, dB).
+1. loop deck: the gain-of-20 loop with 10 pF, broken between the core's output and the network's, by Tian's
+   two injections; `T(f)` from 10 Hz up to three times the crossover is fitted by least squares on its
+   complex logarithm to `t0 / ((1 + j f/fp1) (1 + 2 zeta j f/f0 - (f/f0)^2))`; then `a0 = t0 / beta` with
+   `beta = (rin + 50) / (rin + 50 + rf)` and `gbw = a0 fp1`;
+2. closed deck, the whole circuit in the ac bench's drive: the idle current averaged from 40 to 60 us after a
+   supply ramp (`idd0`); `out` at codes 0, 16 and 31 (`vos16`, `dac_step`, `vmid`); one network leg at +20 mV
+   (`rin`, `ratio`); with en low, the supply current (`idd_off`) and `out` with 0 and 10 uA into it (`roff`,
+   the network's leg taken out); the shunt-to-out transfer (the transistors' bandwidth, used only for the
+   comparison); the supply-to-out transfer from 100 Hz to 100 MHz, 40 points a decade, which fits `psr_in`,
+   `N` and `D` by least squares of the relative error of the model's closed-loop curve, through the model's own
+   loop, on the points from 1 kHz to 10 MHz that lie more than 0.06 decade from 100 kHz and 3 MHz
+   (Sanathanan-Koerner iterations for `D`, with `psr_in` and `N` solved with `D` held; poles in the right
+   half plane are mirrored into the left); and `out` against the shunt on sp from -60 to +60 mV in 1 mV steps,
+   whose ends give the limits and whose departure from the central line near each rail gives the knee (the
+   model's DC equation `1 / g = 1 + d a0 beta / (x - vmid)` and `x - hi = vknee_hi ln(1 - c g)`, by least
+   squares, with each limit moved out by the gain left at the sweep's end);
+3. time deck, the whole circuit from a 10 us supply ramp in four runs: the step bench's profile (-15 mV,
+   +15 mV at 60 us, 100 us); an overdrive (-60 mV, +60 mV at 30 us, -60 mV at 45 us, 60 us), whose edges
+   give `sr_rise` and `sr_fall` between 25 and 75 % of their swing; a warm wake-up (en low from 30 to 50 us,
+   as `benches/wakeup.sp`) and a cold one (en low from power-up, high at 50 us), both at code 16 and zero
+   shunt voltage. `t_wake` starts from the lag that puts the opening limit `hi` at the transistors' warm
+   level less 15 mV at their warm wake-up time, and three model runs of the warm profile scale it by the
+   transistors' time over the model's, since the loop's own rise adds to the lag;
+4. the model in the closed deck's drive (its -3 dB bandwidth, its PSRR at 1 MHz, 100 kHz and 3 MHz, input
+   referred as `benches/psrr.sp` refers it, its swing) and in the time deck's four runs.
 
-The model's PSRR at 1 MHz is fitted at that frequency, so it repeats the transistors' figure at code 16 by
-construction; the row `model_psrr_1mhz` shows that the model carries it, and the plain-Miller fault moves it.
+The settling times are taken as in the function rows: from the start of a window (0, 60, 30 and 45 us; 50 us
+for a wake-up) to the last exit from 15 mV of the transistors' settled level (their mean over the window's
+last 10 us, 5 us for the overdrive and the wake-ups). A curve outside the band at the window's end reads the
+whole window, so a model that does not settle reads a failing ratio. The rows `model_bandwidth` (locked),
+`model_psrr_1mhz`, `model_psrr_error` (the larger PSRR error at 100 kHz and 3 MHz) and `model_settling` (the
+largest of the four settling ratios) read the bench's figures.
 
-## Figures
+## 3. Errors where the model was not fitted
 
-Run `signoff sim signoff/csa.toml model --out build/sim/model -j 2`, 2026-12-25, on the commit that sets
-`vmid` to the transistors' out at code 16 (extracted core inside the schematic bias and network; the
-transistors' figures from that netlist, the model's from the model):
+The figures below come from `make model-records NETLIST=schematic JOBS=2`, which ran
+`signoff sim signoff/csa.toml model --schematic --samples 0 -j 2` on commit 2751a4d (no uncommitted change),
+2026-12-26. Both the transistors and the model were fitted and compared with every cell as its schematic
+(`csa_bias`, `csa_core` and `csa_network`), since the drawn core has no en pin yet. The transistors' figures
+come from the schematic and the model's from the model. All four model rows were met at all five corners.
 
-| corner | transistors' bandwidth, kHz | model's, kHz | error, % | a0 | gbw, MHz | f0, MHz | zeta | PSRR 1 MHz, dB (model) | offset code 16, uV (transistors / model) | DAC step, uV | idle, uA |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 863.5 | 859.7 | 0.44 | 47801 | 14.38 | 5.35 | 0.717 | 45.78 | -10.03 / -10.02 | 617.0 | 108.3 |
-| ss_cold | 654.2 | 651.7 | 0.38 | 68170 | 11.36 | 4.95 | 0.714 | 45.51 | -3.31 / -3.30 | 601.9 | 78.9 |
-| ff_hot | 1225.7 | 1220.2 | 0.45 | 16869 | 19.01 | 5.78 | 0.725 | 45.70 | -60.32 / -60.22 | 636.8 | 153.2 |
-| ff_hot_lv | 1182.4 | 1176.1 | 0.53 | 17545 | 18.45 | 5.69 | 0.720 | 41.21 | -79.06 / -78.93 | 645.1 | 147.9 |
-| fs_hot_lv | 1239.9 | 1233.1 | 0.55 | 8279 | 18.94 | 5.59 | 0.729 | 35.16 | -200.77 / -200.43 | 673.5 | 156.3 |
+The model is fitted to the supply curve away from 100 kHz and 3 MHz and judged there. The bandwidth is not
+fitted either, since the loop is fitted and the closed loop follows from it. The table gives both.
 
-The whole configuration, `signoff run signoff/csa.toml -j 2` on commit 68e80ea (with `vmid` at vdd/2,
-which moves only the model's DC output), ended SIGNOFF PASS with the same bandwidth and PSRR figures, and its
-faults check caught both plain-Miller faults with the extracted core: psrr_1mhz 24.8 to 26.6 dB, worst at
-ss_cold code 0, and model_psrr_1mhz 25.1 to 26.3 dB, worst at ss_cold (limit 30 dB).
+| corner | PSRR at 100 kHz, dB: transistors / model / error | PSRR at 3 MHz, dB: transistors / model / error | bandwidth, kHz: transistors / model / error % |
+|---|---|---|---|
+| tt | 68.90 / 68.98 / +0.08 | 56.12 / 56.14 / +0.02 | 804.1 / 805.0 / 0.11 |
+| ss_cold | 68.72 / 68.78 / +0.06 | 55.70 / 55.68 / -0.02 | 595.3 / 593.8 / 0.24 |
+| ff_hot | 68.89 / 68.94 / +0.05 | 54.88 / 54.91 / +0.03 | 1127.2 / 1135.2 / 0.71 |
+| ff_hot_lv | 65.99 / 66.05 / +0.06 | 55.29 / 55.32 / +0.03 | 1090.2 / 1098.6 / 0.77 |
+| fs_hot_lv | 63.81 / 63.84 / +0.04 | 56.46 / 56.50 / +0.04 | 1094.3 / 1103.3 / 0.81 |
 
-## Tests
+The settling times and the wake-ups follow, each as transistors / model in us, and each settling time with
+the model's ratio. Only the warm wake-up's time is fitted, through `t_wake`. The slew rates come from the
+overdrive's edges, but its settling times are not fitted.
 
-`tests/test_model.py`: Tian's formula on a loop of known gain and output resistance; the fit on synthetic
-loops of known `t0`, `fp1`, `f0`, `zeta` (three sets, and two pairs in either order) within 0.1 %; the
--3 dB point of a one-pole and a peaked response; the supply fit's zero or pole; offset, DAC step and network
-from known values, and their refusals (a falling code, a reversed current); tables that are missing, short,
-garbled, with `nan`, a gap, out of order or with the wrong header must raise; the bench must exit 1 outside
-signoff, with a missing netlist and with cells that ngspice cannot run; and the compiled model in ngspice
-against its own equations (closed-loop bandwidth, supply transfer, idle current, codes 0 and 31, the
-output limits).
+| corner | power-up | step at 60 us | overdrive, rising | overdrive, falling | wake-up, warm | wake-up, cold |
+|---|---|---|---|---|---|---|
+| tt | 10.61 / 5.57 / 0.53 | 0.66 / 0.79 / 1.20 | 1.18 / 1.16 / 0.98 | 0.88 / 0.84 / 0.96 | 3.17 / 3.24 | 3.26 / 3.24 |
+| ss_cold | 12.88 / 6.42 / 0.50 | 0.92 / 1.18 / 1.28 | 1.69 / 1.56 / 0.92 | 1.07 / 0.98 / 0.91 | 4.13 / 4.21 | 4.54 / 4.22 |
+| ff_hot | 8.73 / 5.22 / 0.60 | 0.77 / 0.51 / 0.66 | 0.91 / 0.90 / 0.99 | 0.73 / 0.72 / 0.99 | 2.68 / 2.69 | 2.55 / 2.69 |
+| ff_hot_lv | 9.93 / 5.42 / 0.55 | 0.78 / 0.53 / 0.68 | 0.72 / 0.78 / 1.08 | 0.70 / 0.67 / 0.96 | 2.50 / 2.50 | 2.55 / 2.50 |
+| fs_hot_lv | 9.94 / 5.50 / 0.55 | 0.80 / 0.52 / 0.65 | 0.70 / 0.76 / 1.10 | 0.71 / 0.67 / 0.94 | 2.55 / 2.55 | 2.60 / 2.55 |
+
+The fitted parameters of the same run are these. The supply fit's residual is the RMS of the model's
+closed-loop error over the fit points.
+
+| corner | a0 | gbw, MHz | f0, MHz | zeta | slew rise / fall, V/us | vsat_lo / vsat_hi, mV | vknee_lo / vknee_hi, mV | t_wake, us | roff, Ohm | off current, nA | idle, uA | supply fit, dB RMS |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 114323 | 12.34 | 7.06 | 1.874 | 1.93 / 3.27 | 0.00 / 2.83 | 142 / 147 | 3.55 | 1058 | 0.9 | 106.9 | 0.040 |
+| ss_cold | 117749 | 9.66 | 5.62 | 1.430 | 1.15 / 2.32 | 0.00 / 2.16 | 80 / 119 | 4.16 | 922 | 0.1 | 76.9 | 0.031 |
+| ff_hot | 37757 | 16.67 | 9.37 | 2.498 | 3.22 / 4.72 | 2.04 / 3.84 | 257 / 131 | 3.72 | 1243 | 499.8 | 154.5 | 0.033 |
+| ff_hot_lv | 37854 | 16.19 | 9.55 | 2.563 | 3.07 / 4.39 | 1.85 / 5.04 | 234 / 197 | 2.73 | 1505 | 454.7 | 150.0 | 0.034 |
+| fs_hot_lv | 16717 | 16.26 | 10.31 | 2.831 | 3.21 / 4.48 | 5.77 / 5.21 | 240 / 164 | 2.81 | 1671 | 1368.2 | 157.0 | 0.027 |
+
+The same bench with the plain-Miller fault (`tests/faults/plain_miller.patch`) applied to a copy of the tree,
+on the schematic, gives `model_psrr_1mhz` of 24.3 to 24.6 dB at the five corners, against the transistors'
+24.3 to 24.7 dB, so the row fails as the fault's entry asks. After merging, the figures here are to be
+rerun with the extracted core (`make model-records`, whose NETLIST defaults to extracted).
+
+## 4. What the model cannot show
+
+- The wake-up shape. In the warm wake-up at tt the transistors' out stays below 0.2 V for 1.8 us after en
+  rises while the bias starts, then overshoots to 1.74 V within 0.5 us and settles. The model's one lag
+  opens the output's upper limit and out follows it up, so only the settling time of the warm wake-up at
+  code 16 is fitted. The cold wake-up's slower path (the DAC's gate line, charged with the supply, slewing
+  down on a small sink) is not in the model: at ss_cold the transistors take 4.54 us cold against 4.13 us
+  warm, and the model 4.22 us. Nor is the dependence on the trim code. The wakeup rows, worst over codes 0,
+  16 and 31 and over warm and cold, are the transistors' alone. With en rising during the supply ramp, the
+  model wakes as soon as en is above 0.3 V.
+- The power-up. The model's limits open with the same lag from the start of the supply ramp, and it has no
+  supply threshold for its bias. So it settles from power-up in 0.50 to 0.60 of the transistors' time. The
+  start-up rows are the transistors' alone.
+- The supply current in transients and at the rails. At tt the transistors draw up to 177 uA in the cold
+  wake-up and 129 uA while slewing, against 106.9 uA idle. At the low rail they draw 67.0 uA, since the
+  output device turns off. The model holds `idd0` plus the load current.
+- The soft low rail at the hot corners. At fs_hot_lv the transistors' out is 34.4 mV at -45 mV, where the
+  line meets vss, and still 6.6 mV at -60 mV, so it keeps falling slowly with overdrive. The model holds the
+  limit that it reads at -60 mV.
+- The open-loop gain along the swing. Near the rails the gain falls as one exponential a side, fitted to the
+  closed-loop departure. The transistors' gain at 0.4 and 1.4 V (`openloop_gain_ends`) is not what the model
+  gives there.
+- Temperature, noise, mismatch, unequal DAC steps and the common mode. The model has none of them. Each
+  corner has its own fit, and the supply path is fitted at code 16 and is linear within 0.2 V of the
+  corner's supply.
+
+## 5. Tests
+
+`tests/test_model.py` tests each measurement and fit on a known answer:
+- Tian's formula on a loop of known gain and output resistance.
+- The loop fit on synthetic loops, in either order.
+- The -3 dB point.
+- The supply fit on a known fifth-order path with a notch and a peak, recovered at 100 kHz and 3 MHz within
+  0.001 dB with `psr_in` within 0.01 %. It keeps its poles in the left half plane, and it refuses too few
+  points and a zero transfer.
+- The fit points clear of the judged frequencies.
+- Settling on exponentials rising and falling; a curve that never settles reads the window, one that never
+  leaves the band reads 0.
+- The slew of edges either way; an edge of the wrong sign or one that never comes is refused.
+- The wake lag, and the worst-of pick in both orders.
+- The swing fit on curves from the model's own DC equation with unequal knees either way round, within 10 uV
+  and 2 %.
+- The off-state resistance.
+- Offset, DAC step and network.
+- Tables that are missing, short, garbled, with `nan`, a gap, out of order or with the wrong header must
+  raise. The bench must exit 1 outside signoff, with a missing netlist and with cells that ngspice cannot run.
+
+The compiled model is run in ngspice against its own equations:
+- the closed-loop bandwidth, and the supply transfer at 1 kHz, 100 kHz, 1 MHz, 3 MHz and 10 MHz;
+- the supply current with and without a 10 kOhm load;
+- codes 0 and 31;
+- the limits under a 0.2 V overdrive either way;
+- leaving each limit after 40 us of overdrive at the slew rate (no wind-up);
+- the off state (out at vss, the off current, `roff` from an injected current);
+- the wake-up against its lag.
+
+`tests/test_model_records.py` tests the records' measurements and that the records' instance takes en.
