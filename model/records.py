@@ -252,10 +252,11 @@ def write(path, rows, header):
               f"{SHUNT_V * 1e3:g} mV peak {SHUNT_HZ / 1e3:g} kHz shunt sine", "",
               "Transient of 1.5 ms, the last 1 ms read on a 10 ns grid; each tone's amplitude by correlation over whole "
               "periods. The ripple's rejection is 20 log10(20 x ripple / ripple at out), referred to the input as "
-              "benches/psrr.sp refers it. Inside its swing the model is linear but for the gain's fall near the limits, "
-              "which this 0.4 V peak does not reach, so its harmonics are numerical residue, not distortion; its ripple "
-              "at 1 MHz follows the supply path fitted to the transistors' curve from 1 kHz to 10 MHz, on whose fit "
-              "points 1 MHz lies.", "",
+              "benches/psrr.sp refers it. Inside its swing the model's only nonlinear term is the fall of its "
+              "open-loop gain towards the limits, which the 0.4 V peak reaches in part. It acts through the loop's "
+              "finite-gain error, so the harmonics below come from that term alone and do not show the transistors' "
+              "distortion. The ripple at 1 MHz follows the supply path fitted to the transistors' curve from 1 kHz "
+              "to 10 MHz, on whose fit points 1 MHz lies.", "",
               "| corner | fundamental at out (mV) | ripple at out (uV) | ripple rejection (dB) | 2nd and 3rd harmonics, largest (dBc) |",
               "|---|---|---|---|---|"]
     for row in rows:
