@@ -119,9 +119,9 @@ closed-loop error over the fit points.
 | ff_hot_lv | 37854 | 16.19 | 9.55 | 2.563 | 3.07 / 4.39 | 1.85 / 5.04 | 234 / 197 | 2.73 | 1505 | 454.7 | 150.0 | 0.034 |
 | fs_hot_lv | 16717 | 16.26 | 10.31 | 2.831 | 3.21 / 4.48 | 5.77 / 5.21 | 240 / 164 | 2.81 | 1671 | 1368.2 | 157.0 | 0.027 |
 
-The same bench with the plain-Miller fault (`tests/faults/plain_miller.patch`) applied to a copy of the tree,
-on the schematic, gives `model_psrr_1mhz` of 24.3 to 24.6 dB at the five corners, against the transistors'
-24.3 to 24.7 dB, so the row fails as the fault's entry asks. After merging, the figures here are to be
+The same bench on a copy of commit 2751a4d with the plain-Miller fault (`tests/faults/plain_miller.patch`)
+applied, on the schematic, gives `model_psrr_1mhz` of 24.32 to 24.65 dB at the five corners (the transistors'
+figure within 0.01 dB at each), so the row fails as the fault's entry asks. After merging, the figures here are to be
 rerun with the extracted core (`make model-records`, whose NETLIST defaults to extracted).
 
 ## 4. What the model cannot show
