@@ -70,7 +70,7 @@ schematic (`signoff/csa_schematic.toml`). The runs behind the figures below are 
 | D | `signoff run signoff/csa_core.toml`, 2026-12-25, commit 6604679 | extracted core |
 | E | `signoff run signoff/csa_schematic.toml`, 2026-12-25, commit 6604679 | schematic |
 | X | `make extraction`, 2026-12-25, commit bcc4f26 (`doc/records/extraction.md`) | schematic beside extracted core |
-| M | `make model-records NETLIST=schematic JOBS=2` (`signoff sim signoff/csa.toml model --schematic`), 2026-12-26, commit 2751a4d (`doc/records/model.md`, `model/README.md`) | schematic |
+| M | `make model-records NETLIST=schematic JOBS=2` (`signoff sim signoff/csa.toml model --schematic`), 2026-12-26, commit dd6bf28 (`doc/records/model.md`, `model/README.md`) | schematic |
 
 The five locked corners are tt; ss at 1.62 V and -40 C with high resistors and capacitors (`ss_cold`); ff at
 1.98 V and 105 C with low ones (`ff_hot`); ff at 1.62 V and 105 C with low ones (`ff_hot_lv`); and the kit's fs

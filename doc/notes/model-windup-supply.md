@@ -12,7 +12,7 @@ a notch near 2 MHz and a peak near 9 MHz, which one pole cannot follow.
 **Fix.** The state now carries a slew rate and a gain that falls to 0 at each swing limit, so it cannot pass
 them. The supply path has an input term and a fifth-order output term, fitted by least squares to the
 transistors' curve from 1 kHz to 10 MHz away from the two judged frequencies. The limits and knees are fitted
-from a sweep past both rails. The records run on commit 2751a4d, with every cell as its schematic, reads
+from a sweep past both rails. The records run on commit dd6bf28, with every cell as its schematic, reads
 PSRR errors of 0.08 dB or less at 100 kHz and 3 MHz and settling ratios of 1.28 or less (model/README.md).
 
 The bound itself failed three times before it held. These runs were made while the work was in progress, on
