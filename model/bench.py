@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.py  fit model/csa.va at the corner and compare it with the transistors
+# bench.py  fit the model at the corner, compare it with transistors
 # ------------------------------------------------------------------------------
 # A command bench of signoff (signoff/csa.toml, bench `model`). Its decks
 # include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (csa_bias, csa_core and
