@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 // The ports are those of the top cell csa. model/bench.py fits every parameter
 // at the corner from block simulations of the transistors; the defaults are
-// round figures of its tt fit on the schematic. The source beside each
-// parameter names the deck of model/bench.py and the figure it comes from.
+// round figures of its tt fit on the schematic (run M of the README). The
+// source beside each parameter names the deck of model/bench.py and the
+// figure it comes from.
 //
 //   network   sp -rin- inp -rf- ref,  sn -rin- inn -rf- out,  rf = ratio rin
 //   input     vd = V(inp, inn) + vos ratio / (1 + ratio) + psr_in u,
@@ -33,53 +34,53 @@ module csa_model(sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, v
     electrical sp, sn, ref, out, trim0, trim1, trim2, trim3, trim4, en, vdd, vss;
     electrical inp, inn, x, p2, p3, don, z0, z1, z2, z3, z4;
 
-    // network                                            source: closed deck
-    parameter real rin      = 31.6e3   from (0:inf);   // Ohm, one leg at +20 mV
-    parameter real ratio    = 20       from (0:inf);   // rf / rin, the same leg
+    // network                                      source: closed deck
+    parameter real rin      = 31.6e3    from (0:inf);  // Ohm, one leg at +20 mV
+    parameter real ratio    = 20        from (0:inf);  // rf / rin, the same leg
 
-    // op-amp                                             source: loop deck, Tian
-    parameter real a0       = 1.1e5    from (1:inf);   // V/V, t0 / beta
-    parameter real gbw      = 12.3e6   from (0:inf);   // Hz, a0 fp1
-    parameter real f0       = 7.1e6    from (0:inf);   // Hz, the fitted pair
-    parameter real zeta     = 1.9      from (0:inf);   // the fitted pair
+    // op-amp                                       source: loop deck, Tian
+    parameter real a0       = 1.14e5    from (1:inf);  // V/V, t0 / beta
+    parameter real gbw      = 12.3e6    from (0:inf);  // Hz, a0 fp1
+    parameter real f0       = 7.06e6    from (0:inf);  // Hz, the fitted pair
+    parameter real zeta     = 1.87      from (0:inf);  // the fitted pair
 
-    // slew                                               source: overdrive deck
-    parameter real sr_rise  = 1.9e6    from (0:inf);   // V/s, 25..75 % of the rising edge
-    parameter real sr_fall  = 3.2e6    from (0:inf);   // V/s, 25..75 % of the falling edge
+    // slew                                         source: time deck, overdrive
+    parameter real sr_rise  = 1.93e6    from (0:inf);  // V/s, 25..75 % of the rising edge
+    parameter real sr_fall  = 3.27e6    from (0:inf);  // V/s, 25..75 % of the falling edge
 
-    // offset and trim DAC, referred to sp - sn            source: closed deck
-    parameter real vos16    = 16e-6    from (-1:1);    // V, out at code 16
-    parameter real dac_step = 0.61e-3  from [0:inf);   // V, out at codes 0 and 31
+    // offset and trim DAC, referred to sp - sn      source: closed deck
+    parameter real vos16    = 16e-6     from (-1:1);   // V, out at code 16
+    parameter real dac_step = 0.607e-3  from [0:inf);  // V, out at codes 0 and 31
 
-    // supply path                                        source: closed deck, 1 kHz..10 MHz
-    parameter real vdd0     = 1.8      from (0:inf);   // V, the corner's supply
-    parameter real psr_in   = 4.5e-6;                  // V/V at the op-amp's input
-    parameter real psr_n0   = 0.04;                    // numerator of the output path
-    parameter real psr_n1   = 0;
-    parameter real psr_n2   = 0;
-    parameter real psr_n3   = 0;
-    parameter real psr_n4   = 0;
-    parameter real psr_n5   = 0;
-    parameter real psr_d1   = 1;                       // denominator, d0 = 1
-    parameter real psr_d2   = 0;
-    parameter real psr_d3   = 0;
-    parameter real psr_d4   = 0;
-    parameter real psr_d5   = 1e-6     from (0:inf);
+    // supply path                                  source: closed deck, 1 kHz..10 MHz
+    parameter real vdd0     = 1.8       from (0:inf);  // V, the corner's supply
+    parameter real psr_in   = 4.1e-6;                  // V/V at the op-amp's input
+    parameter real psr_n0   = 0.0399;                  // numerator of the output path
+    parameter real psr_n1   = 0.162;
+    parameter real psr_n2   = 0.0289;
+    parameter real psr_n3   = 0.0419;
+    parameter real psr_n4   = 5.28e-3;
+    parameter real psr_n5   = 42.7e-6;
+    parameter real psr_d1   = 2.91;                    // denominator, d0 = 1
+    parameter real psr_d2   = 2.77;
+    parameter real psr_d3   = 0.955;
+    parameter real psr_d4   = 0.0672;
+    parameter real psr_d5   = 9.1e-3    from (0:inf);
 
-    // output swing                                       source: swing deck
-    parameter real vmid     = 0.9;                     // V, out at code 16 (closed deck)
-    parameter real vsat_lo  = 0.1e-3   from [0:inf);   // V above vss, out at -60 mV
-    parameter real vsat_hi  = 3e-3     from [0:inf);   // V below vdd, out at +60 mV
-    parameter real vknee_lo = 0.1      from (0:inf);   // V, gain's fall towards vsat_lo
-    parameter real vknee_hi = 0.15     from (0:inf);   // V, gain's fall towards vsat_hi
-    parameter real rout     = 10       from (0:inf);   // Ohm, set: the loop holds out
+    // output swing                                 source: closed deck, swing
+    parameter real vmid     = 0.9;                     // V, out at code 16
+    parameter real vsat_lo  = 0         from [0:inf);  // V above vss, out at -60 mV
+    parameter real vsat_hi  = 2.83e-3   from [0:inf);  // V below vdd, out at +60 mV
+    parameter real vknee_lo = 0.142     from (0:inf);  // V, gain's fall towards vsat_lo
+    parameter real vknee_hi = 0.147     from (0:inf);  // V, gain's fall towards vsat_hi
+    parameter real rout     = 10        from (0:inf);  // Ohm, set: the loop holds out
 
-    // supply current and shutdown                        source: closed and wake decks
-    parameter real idd0     = 107e-6   from [0:inf);   // A, idle, en high
-    parameter real idd_off  = 1e-9     from [0:inf);   // A, en low
-    parameter real roff     = 700      from (0:inf);   // Ohm, out to vss, en low
-    parameter real t_wake   = 5.4e-6   from (0:inf);   // s, lag fitted to the warm wake
-    parameter real t_sleep  = 10e-9    from (0:inf);   // s, set: no row times the fall
+    // supply current and shutdown                  source: closed deck, time deck
+    parameter real idd0     = 107e-6    from [0:inf);  // A, idle, en high
+    parameter real idd_off  = 0.95e-9   from [0:inf);  // A, en low
+    parameter real roff     = 1060      from (0:inf);  // Ohm, out to vss, en low
+    parameter real t_wake   = 3.55e-6   from (0:inf);  // s, lag fitted to the warm wake
+    parameter real t_sleep  = 10e-9     from (0:inf);  // s, set: no row times the fall
 
     real code, vos, vd, wgbw, wp1, w0, wr, sr, drive, state, rest, lo, hi, gain, hold;
     real u, top, ysup, on, target, tau, idrive, ishunt;

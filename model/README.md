@@ -81,7 +81,9 @@ largest of the four settling ratios) read the bench's figures.
 
 The figures below come from `make model-records NETLIST=schematic JOBS=2`, which ran
 `signoff sim signoff/csa.toml model --schematic --samples 0 -j 2` on commit dd6bf28 (no uncommitted change),
-2026-12-26. The model and the bench are the same as on commit 2751a4d, whose run gave the same figures. Both the transistors and the model were fitted and compared with every cell as its schematic
+2026-12-26. The model and the bench are the same as on commit 2751a4d, whose run gave the same figures. After
+run M only the defaults of `csa.va` were set to the tt fit of this run (the bench passes every fitted
+parameter). A tt run after that gave every figure of the bench unchanged. Both the transistors and the model were fitted and compared with every cell as its schematic
 (`csa_bias`, `csa_core` and `csa_network`), since the drawn core has no en pin yet. The transistors' figures
 come from the schematic and the model's from the model. All four model rows were met at all five corners.
 
