@@ -110,21 +110,21 @@ $(CI_RUN)/spec/values.csv: $(wildcard spice/*.spice benches/*.sp benches/*.inc t
 	  echo "montecarlo: signoff run exited with status $$?; its trim samples are still compared"
 
 # each row's worst figure on the schematic beside the same with the extracted core
-BENCHES = gain network loop ac psrr noise supply step startup dac trim openloop
+BENCHES = gain network loop ac psrr noise supply step startup dac trim openloop shutdown wakeup
 
 # the core's own extraction, with the schematic's net names, gives the record its fold couplings
 extraction: netlists layout $(CI_RUN)/spec/values.csv
 	@commit=$$($(PYTHON) records/crossings.py --commit-only); \
 	signoff run signoff/csa_core.toml --only lvs,pex || \
 	  echo "extraction: signoff run signoff/csa_core.toml --only lvs,pex exited with status $$?"; \
-	signoff sim signoff/csa.toml $(BENCHES) model --schematic -j $(JOBS) --out build/records/schematic || \
+	signoff sim signoff/csa.toml $(BENCHES) model model_time --schematic -j $(JOBS) --out build/records/schematic || \
 	  echo "extraction: signoff sim exited with status $$?; its figures are still compared"; \
 	$(PYTHON) records/extraction.py --schematic build/records/schematic --extracted $(CI_RUN) \
-	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) model --schematic" \
+	  --schematic-command "signoff sim signoff/csa.toml $(BENCHES) model model_time --schematic" \
 	  --extracted-command "signoff run signoff/csa.toml --only spec" --commit "$$commit" \
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --out doc/records/extraction.md
 
-# records by the Verilog-A model at the five corners, its parameters fitted by the bench `model`: linearity
+# records by the Verilog-A model at the five corners, its parameters fitted by the bench `model_time`: linearity
 # over -25..+25 mV, the output spectrum with a 1 MHz supply ripple, and the trim calibration over 1000 offsets
 # drawn from doc/records/montecarlo.csv. NETLIST=schematic fits the model to the schematic core.
 NETLIST ?= extracted
@@ -133,9 +133,9 @@ MODEL_FROM = $(if $(filter schematic,$(NETLIST)),schematic of every cell,extract
 
 model-records: netlists layout model
 	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
-	signoff sim signoff/csa.toml model $(MODEL_SIM) -j $(JOBS) --out build/records/model || status=$$?; \
+	signoff sim signoff/csa.toml model_time $(MODEL_SIM) -j $(JOBS) --out build/records/model || status=$$?; \
 	$(PYTHON) model/records.py --run build/records/model/spec --samples 1000 --out doc/records/model.md \
-	  --describe "signoff sim signoff/csa.toml model $(MODEL_SIM) -j $(JOBS) on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(MODEL_FROM), exit status $$status"
+	  --describe "signoff sim signoff/csa.toml model_time $(MODEL_SIM) -j $(JOBS) on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(MODEL_FROM), exit status $$status"
 
 # the datasheet's figures and typical curves: every bench and the model with the extracted core at the five corners,
 # the closed loop on the schematic beside it, and doc/plots.py's PNGs from their curve files (matplotlib draws them
@@ -145,7 +145,7 @@ PLOTS     ?= doc
 
 datasheet: netlists layout model
 	@commit=$$($(PYTHON) records/crossings.py --commit-only); status=0; \
-	signoff sim signoff/csa.toml $(BENCHES) model -j $(JOBS) --out $(DATASHEET)/extracted || status=$$?; \
+	signoff sim signoff/csa.toml $(BENCHES) model model_time -j $(JOBS) --out $(DATASHEET)/extracted || status=$$?; \
 	signoff sim signoff/csa.toml ac --schematic -j $(JOBS) --out $(DATASHEET)/schematic || status=$$?; \
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib && \
 	$(PYTHON) doc/plots.py --extracted $(DATASHEET)/extracted --schematic $(DATASHEET)/schematic \

@@ -99,17 +99,33 @@ while k lt 3
   let iin_max = max(iin_max, abs(iin + iref))
   let k = k + 1
 end
-* C: every code, operating points with en low
+* C: every code, operating points with en low; the trim and shunt sources
+* are altered in place (alter needs no reset), each level a bit of the code
+alterparam code = 16
+alterparam vsh = 0
+alterparam en0 = 0
+alterparam en = 0
+reset
+op
 let c = 0
 while c lt 32
+  * the supply's level from the last operating point
+  let b0 = v(vdd) * (floor(c/1)  - 2*floor(c/2))
+  let b1 = v(vdd) * (floor(c/2)  - 2*floor(c/4))
+  let b2 = v(vdd) * (floor(c/4)  - 2*floor(c/8))
+  let b3 = v(vdd) * (floor(c/8)  - 2*floor(c/16))
+  let b4 = v(vdd) * (floor(c/16) - 2*floor(c/32))
+  alter vtrim0 dc = $&b0
+  alter vtrim1 dc = $&b1
+  alter vtrim2 dc = $&b2
+  alter vtrim3 dc = $&b3
+  alter vtrim4 dc = $&b4
   let j = 0
   while j lt 3
-    let v = shunts[j]
-    alterparam code = $&c
-    alterparam vsh = $&v
-    alterparam en0 = 0
-    alterparam en = 0
-    reset
+    let vp = shunts[j] / 2
+    let vn = -vp
+    alter vsp dc = $&vp
+    alter vsn dc = $&vn
     op
     let idd_c = max(idd_c, abs(i(vdd)))
     let out_max = max(out_max, abs(v(out)))

@@ -60,7 +60,7 @@ while k lt 3
   let c = codes[k]
   alterparam code = $&c
   reset
-  tran 20n 200u
+  tran 100n 200u
   * the held lines at t = 0 against vdd: nothing kicked
   meas tran pg_0 find v(xdut.xbias.pg) at=0
   meas tran dac_0 find v(xdut.ib_dac) at=0

@@ -65,7 +65,7 @@ while k lt 3
       let edge = 10u
     end
     reset
-    tran 20n 130u
+    tran 100n 130u
     meas tran out_end find v(out) at=130u
     meas tran out_late find v(out) at=110u
     let live = 1

@@ -141,9 +141,8 @@ def read_run(folder, kinds):
     for kind in kinds:
         name = CURVES[kind][0]
         found = []
-        # the model's bench is another's; its curve is looked for under every bench
-        for deck in sorted((folder / "spec").glob(f"*/*/{name}") if kind == "model"
-                           else (folder / "spec" / kind).glob(f"*/{name}")):
+        # the model's curve is the bench model's (model_time writes its own copy, not read here)
+        for deck in sorted((folder / "spec" / kind).glob(f"*/{name}")):
             match = FOLDER.match(deck.parent.name)
             corner, what, number = match["corner"], match["what"], match["number"]
             condition = "" if not what else (f"code={number}" if what == "code" else f"sample {number}")

@@ -1,7 +1,11 @@
 # ------------------------------------------------------------------------------
 # bench.py  fit the model at the corner, compare it with transistors
 # ------------------------------------------------------------------------------
-# A command bench of signoff (signoff/csa.toml, bench `model`). Its decks
+# A command bench of signoff (signoff/csa.toml, benches `model` and
+# `model_time`). With --part frequency (bench `model`) it fits and compares
+# only what the frequency rows need: loop, closed without the swing, and the
+# model's AC runs; the whole fit (bench `model_time`, the default) adds the
+# swing, the transients and the model in them. Its decks
 # include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (csa_bias, csa_core and
 # csa_network at the corner) and run in $SIGNOFF_DIR; the transistors' decks
 # are run here, every time, and nothing is read from another bench.
@@ -96,12 +100,12 @@ def time_runs(prefix, runs=RUNS):
         "step": f"""* power-up at -15 mV, +15 mV at 60 us: the step bench's profile
 alter @vsp[pwl] = [ 0 -0.0075 60u -0.0075 60.01u 0.0075 ]
 alter @vsn[pwl] = [ 0  0.0075 60u  0.0075 60.01u -0.0075 ]
-tran 10n 100u
+tran 20n 100u
 wrdata {prefix}_step.txt v(out) i(vdd)""",
         "over": f"""* overdrive: power-up at -60 mV, +60 mV at 30 us, -60 mV at 45 us
 alter @vsp[pwl] = [ 0 -0.03 30u -0.03 30.01u 0.03 45u 0.03 45.01u -0.03 ]
 alter @vsn[pwl] = [ 0  0.03 30u  0.03 30.01u -0.03 45u -0.03 45.01u 0.03 ]
-tran 10n 60u
+tran 20n 60u
 wrdata {prefix}_over.txt v(out) i(vdd)""",
         "warm": f"""* warm wake-up: en low from 30 to 50 us, as benches/wakeup.sp
 alterparam en0 = 1
@@ -109,7 +113,7 @@ alterparam en = 0
 alterparam ten = 30u
 alterparam ten2 = 50u
 reset
-tran 20n 80u
+tran 50n 80u
 wrdata {prefix}_warm.txt v(out) i(vdd)""",
         "cold": f"""* cold wake-up: en low from power-up, high at 50 us
 alterparam en0 = 0
@@ -117,7 +121,7 @@ alterparam en = 1
 alterparam ten = 50u
 alterparam ten2 = 1
 reset
-tran 20n 80u
+tran 50n 80u
 wrdata {prefix}_cold.txt v(out) i(vdd)""",
     }
     return "\n".join(blocks[run] for run in runs)
@@ -155,7 +159,7 @@ wrdata loop_i.txt i(vinj)
 """
 
 
-def closed_deck(header, netlist):
+def closed_deck(header, netlist, swing=True):
     """The top cell in the ac bench's drive: idle current, DC points, the off state, supply and shunt transfers."""
     return f"""* model fit: the whole circuit at the corner
 .include "{header}"
@@ -219,7 +223,7 @@ let ref_c16 = v(ref)
 let idd_op_ua = abs(i(vdd)) * 1e6
 print out_c16 ref_c16 idd_op_ua
 {ac_runs('closed')}
-{swing_run('closed')}
+{swing_run('closed') if swing else ''}
 .endc
 .end
 """
@@ -256,7 +260,7 @@ nva    sp sn ref out {TRIM_PINS} en vdd vss csa_va
 .include "{ROOT / 'benches' / 'drive.inc'}\""""
 
 
-def model_deck(vdd, temp, parameters):
+def model_deck(vdd, temp, parameters, swing=True):
     """model/csa.va in the closed deck's drive: out at code 16, the two AC runs and the swing."""
     return f"""* model: csa.va in the ac bench's circuit
 {model_cell(vdd, temp, parameters)}
@@ -270,7 +274,7 @@ op
 let model_out_c16 = v(out)
 print model_out_c16
 {ac_runs('model')}
-{swing_run('model')}
+{swing_run('model') if swing else ''}
 .endc
 .end
 """
@@ -370,7 +374,51 @@ def settling_times(runs, level):
     return found
 
 
-def run():
+def frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, numerator, denominator, value,
+                      bw_transistors, f_ps, supply):
+    """Bandwidth and supply rejection of the model against the transistors' (bench `model`): the linear part of
+    the fit only; the swing, slew and wake-up parameters keep csa.va's defaults, which no AC figure reads."""
+    parameters = {
+        "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
+        "vos16": vos16, "dac_step": step, "vdd0": vdd, "psr_in": psr_in,
+        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
+        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
+        "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
+    }
+    said = simulate(work, "model", model_deck(vdd, temp, parameters, swing=False))
+    model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
+    f_m, model_ac = fit.read_table(work / "model_ac.txt", ["v(out)"])
+    f_mp, model_ps = fit.read_table(work / "model_psrr.txt", ["v(out)"])
+    bw_model = fit.bandwidth(f_m, model_ac["v(out)"])
+    fit.write_curve(work / "curve_model_ac.txt", f_m, model_ac["v(out)"])
+    psrr = {f: (fit.psrr_db(f_mp, model_ps["v(out)"], f), fit.psrr_db(f_ps, supply["v(out)"], f))
+            for f in (F_PSRR, *F_JUDGED)}
+    figures = {
+        "bw_err_pct": abs(bw_model - bw_transistors) / bw_transistors * 100,
+        "model_bw_khz": bw_model / 1e3,
+        "transistor_bw_khz": bw_transistors / 1e3,
+        "model_psrr_1mhz_db": psrr[F_PSRR][0],
+        "transistor_psrr_1mhz_db": psrr[F_PSRR][1],
+        "psrr_err_db": fit.worst({f: abs(psrr[f][0] - psrr[f][1]) for f in F_JUDGED})[1],
+    }
+    for f in F_JUDGED:
+        tag = f"{f / 1e3:g}khz" if f < 1e6 else f"{f / 1e6:g}mhz"
+        figures[f"model_psrr_{tag}_db"] = psrr[f][0]
+        figures[f"transistor_psrr_{tag}_db"] = psrr[f][1]
+    figures.update({
+        "a_0": opamp["a0"],
+        "gbw_mhz": opamp["gbw"] / 1e6,
+        "f0_mhz": opamp["f0"] / 1e6,
+        "zeta": opamp["zeta"],
+        "offset_c16_uv": vos16 * 1e6,
+        "model_offset_c16_uv": (model_out - value["ref_c16"]) / ratio * 1e6,
+        "dac_step_uv": step * 1e6,
+        "idle_current_ua": value["idd_ua"],
+    })
+    return figures
+
+
+def run(part="full"):
     header, netlist, work, vdd, temp = corner()
     work.mkdir(parents=True, exist_ok=True)
 
@@ -384,7 +432,7 @@ def run():
     loop_fit = fit.fit_loop(frequency, loop)
 
     # the whole circuit: DC points, off state, AC, swing
-    said = simulate(work, "closed", closed_deck(header, netlist))
+    said = simulate(work, "closed", closed_deck(header, netlist, part == "full"))
     names = ["idd_ua", "idd_off_ua", "out_off", "out_off_inj", "out_c0", "out_c31", "leg_src", "leg_in", "leg_ref",
              "leg_i", "out_c16", "ref_c16", "idd_op_ua"]
     value = fit.read_values(said, names)
@@ -402,6 +450,10 @@ def run():
     bw_transistors = fit.bandwidth(f_ac, closed["v(out)"])
     keep = fit.fit_points(f_ps, SUPPLY_SPAN, F_JUDGED, SUPPLY_GUARD)
     psr_in, numerator, denominator, supply_rms = fit.fit_supply(f_ps[keep], supply["v(out)"][keep], opamp, beta)
+
+    if part == "frequency":
+        return frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, numerator, denominator,
+                                 value, bw_transistors, f_ps, supply)
 
     shunt, out_swing, idd_swing = swing(work, "closed")
     if idd_swing[np.argmin(np.abs(shunt))] * 1e6 < SUPPLY_FLOOR_UA:
@@ -509,10 +561,13 @@ def run():
 
 
 def main(arguments=None):
-    argparse.ArgumentParser(description="Fit the Verilog-A model at signoff's corner and compare it with the "
-                                        "transistors").parse_args(arguments)
+    parser = argparse.ArgumentParser(description="Fit the Verilog-A model at signoff's corner and compare it with "
+                                                 "the transistors")
+    parser.add_argument("--part", choices=("frequency", "full"), default="full",
+                        help="frequency: the bandwidth and supply figures only; full: every figure (default)")
+    options = parser.parse_args(arguments)
     try:
-        figures = run()
+        figures = run(options.part)
     except (fit.FitError, OSError, ValueError, ZeroDivisionError, FloatingPointError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -282,7 +282,7 @@ def write(path, rows, header):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Records by the model at every corner")
-    parser.add_argument("--run", required=True, help="spec folder of a run of the bench model (holds model/CORNER)")
+    parser.add_argument("--run", required=True, help="spec folder of a run of the bench model_time (holds model_time/CORNER)")
     parser.add_argument("--offsets", default=str(ROOT / "doc" / "records" / "montecarlo.csv"))
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
@@ -297,7 +297,7 @@ def main(arguments=None):
         drawn = np.random.default_rng(options.seed).normal(np.mean(offsets), np.std(offsets, ddof=1), options.samples)
         rows = []
         for corner in CORNERS:
-            parameters, vdd = read_parameters(Path(options.run) / "model" / corner / "model.sp")
+            parameters, vdd = read_parameters(Path(options.run) / "model_time" / corner / "model.sp")
             folder = Path(options.work) / corner
             folder.mkdir(parents=True, exist_ok=True)
             vsh, out = sweep(folder, parameters, vdd)
