@@ -390,15 +390,21 @@ def test_curve_file(tmp_path):
 # the bench as a command
 # ------------------------------------------------------------------------------
 
-def bench(environment):
+def bench(environment, *arguments):
     base = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "SPICE_USERINIT"))}
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=base | environment, capture_output=True,
-                          text=True, timeout=60)
+    return subprocess.run([sys.executable, str(BENCH), *arguments], cwd=ROOT, env=base | environment,
+                          capture_output=True, text=True, timeout=60)
 
 
-def test_bench_outside_signoff_fails():
-    done = bench({})
+@pytest.mark.parametrize("part", [(), ("--part", "frequency"), ("--part", "full")])
+def test_bench_outside_signoff_fails(part):
+    done = bench({}, *part)
     assert done.returncode == 1 and "not set" in done.stderr and "=" not in done.stdout
+
+
+def test_bench_with_an_unknown_part_fails():
+    done = bench({}, "--part", "time")
+    assert done.returncode != 0 and "=" not in done.stdout
 
 
 def test_bench_with_missing_netlist_fails(tmp_path):
@@ -409,7 +415,8 @@ def test_bench_with_missing_netlist_fails(tmp_path):
     assert done.returncode == 1 and "no file" in done.stderr
 
 
-def test_bench_with_broken_cells_fails(tmp_path):
+@pytest.mark.parametrize("part", ["frequency", "full"])
+def test_bench_with_broken_cells_fails(tmp_path, part):
     # cells that ngspice cannot read: the loop deck must fail, and the bench with it
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
@@ -419,7 +426,7 @@ def test_bench_with_broken_cells_fails(tmp_path):
     if not (ROOT / "build" / "model" / "csa.osdi").is_file():
         pytest.fail("build/model/csa.osdi is missing: make model builds it")
     done = bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(tmp_path),
-                  "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": str(tmp_path)})
+                  "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": str(tmp_path)}, "--part", part)
     assert done.returncode == 1 and "model: error: loop" in done.stderr
 
 
