@@ -380,8 +380,8 @@ crossing that it ran, so none is rated high.
 =======================================================
 
 The third reading found the cases below. Every binding row was met with the extracted core at the five
-corners when it was made; the cases are margins, views and claims. T7 concerns the model and is not built
-yet.
+corners when it was made; the cases are margins, views and claims. T7 concerns the model; it was built with
+the shutdown mode.
 
 .. list-table::
    :header-rows: 1
@@ -459,9 +459,14 @@ yet.
    * - T7
      - The model's integrator has no bound, its supply path is fitted at two frequencies and its swing is set.
      - medium
-     - Not built yet.
-     - 
-     - 
+     - The dominant state slews at fitted rates and its gain falls to zero at each swing limit, so it cannot
+       wind up; the supply path is an input term and a fifth-order output term fitted from 1 kHz to 10 MHz on
+       points kept 0.06 decade clear of 100 kHz and 3 MHz; the limits and their knees come from a sweep of the
+       shunt to +-60 mV; en with an off current, a pull-down and one wake-up lag (``model/README.md``).
+     - Project rows ``model_psrr_error`` (at most 3 dB at 100 kHz and 3 MHz) and ``model_settling`` (the
+       model's settling over the transistors' from power-up, after the step and both edges of a -60..+60 mV
+       overdrive, at most 2); ``model_bandwidth`` and ``model_psrr_1mhz``; ``tests/test_model.py``
+     - @T7RESULT@
    * - T8
      - The ``tool:`` row of ``signoff/pending`` was false (signoff writes 'schematic' because csa_bias and
        csa_network have no layout, as its closing line says); records ran on trees with uncommitted changes;
@@ -477,8 +482,9 @@ yet.
 6. Cases of the plan's last steps
 =================================
 
-A reading of the plan's last three steps against the netlists, by hand, found the cases below. Only P1 bears
-on what is built so far.
+A reading of the plan's last three steps against the netlists, by hand, found the cases below. P1 and P5 bear
+on what is built so far (the shutdown mode and the drawn core); P2 to P4 concern the network's matching and the
+macro, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -494,10 +500,14 @@ on what is built so far.
      - A filter on the DAC's gate line slow enough to help at 10 kHz (tau of 53 us or more) puts start-up at
        code 0 near 140 us, against the row's 50 us; a shutdown that pulls the line to vdd repeats that slew.
      - high
-     - The DAC's sum device lengthened in place of a filter (T3); in shutdown the units are to be turned off
-       at their switches, which is not built yet.
-     - Rows ``startup`` and ``startup_margin``
-     - 16.6 us at tt and 19.8 us at ss_cold, the worst of codes 0, 16 and 31 (F).
+     - The DAC's sum device lengthened in place of a filter (T3). In shutdown every unit's two switches open
+       (their gates are NANDs of en with the bit), the reference replicas' switches open and the bias's sink
+       and cascode on ``ib_dac`` turn off, so the gate line floats on its capacitance at its level. Power-up
+       with en low leaves the line at vdd (it rises with the supply through its capacitor): that cold wake
+       is the slow one.
+     - Rows ``startup`` and ``startup_margin``; project rows ``wakeup_tt``, ``wakeup`` and ``wakeup_in_ramp``
+       (bench ``wakeup``: warm, cold and during the supply ramp, codes 0, 16 and 31)
+     - @P1RESULT@
    * - P2
      - A CMRR row gated at 66 dB over 20 samples passes with a probability of 0.70.
      - medium
@@ -519,6 +529,10 @@ on what is built so far.
    * - P5
      - Drawing the bias would disarm its faults and start-up holds.
      - medium
-     - Not built yet.
-     - 
-     - 
+     - Built for the drawn core: each fault in a drawn block patches its layout script as well as its
+       schematic and rebuilds it (``build = "make layout"``): ``plain_miller`` and ``pulldown_on`` (the
+       op-amp's output pull-down on in the on state). The bias is not drawn yet, so its faults
+       (``startup_open``, ``startup_no_shutdown``) patch its schematic alone; labelling the held nets and a
+       start-up bench that fails on a missing node come with the bias's layout.
+     - ``[[fault]]`` entries of ``signoff/csa.toml``
+     - @P5RESULT@
