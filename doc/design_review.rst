@@ -67,9 +67,19 @@ The results come from the runs below. Each result ends with the letter of the ru
      - ``make crossings``, 2026-12-25, commit 6604679 (the record ``doc/records/crossings.md``)
      - The six crossings of ``records/crossings.toml``
      - The schematic of the tree of run F
+   * - L
+     - ``signoff run signoff/csa.toml``, 2026-12-26, commit 06bcf62 in a clean clone, SIGNOFF PASS (spec 39
+       of 39, faults 5 of 5); the README's run C
+     - The five locked corners, 20 mismatch samples at tt
+     - The core redrawn with the shutdown devices, extracted by Magic inside the schematic bias and network;
+       the model rebuilt
+   * - N
+     - ``signoff run signoff/csa_core.toml``, 2026-12-26, commit 06bcf62, SIGNOFF PASS
+     - The five locked corners
+     - The drawn core with the shutdown devices: DRC, LVS, extraction, its loop row and the crossed-pair fault
 
-Runs A, T, B and E simulate the schematic (transistors with junction areas and estimated wire loads). Runs F
-and G simulate the drawn core extracted by Magic inside the schematic bias and network; H and K the
+Runs A, T, B and E simulate the schematic (transistors with junction areas and estimated wire loads). Runs F,
+G, L and N simulate the drawn core extracted by Magic inside the schematic bias and network; H and K the
 schematic. The results of cases S3 and S4 name their own runs, which simulate the drawn core extracted inside the
 schematic bias and network. The figures of runs A and T have not been taken again on the trees of runs B and E. Run E repeats run B's
 bench on the schematic as drawn. The figures of the whole circuit with the drawn core extracted are in the
@@ -466,7 +476,10 @@ the shutdown mode.
      - Project rows ``model_psrr_error`` (at most 3 dB at 100 kHz and 3 MHz) and ``model_settling`` (the
        model's settling over the transistors' from power-up, after the step and both edges of a -60..+60 mV
        overdrive, at most 2); ``model_bandwidth`` and ``model_psrr_1mhz``; ``tests/test_model.py``
-     - @T7RESULT@
+     - The model's PSRR within 0.12 dB of the transistors' at 100 kHz and 3 MHz at every corner (largest at
+       tt); settling ratios 0.49 to 1.33, the largest after the step at ss_cold, the power-up 0.49 to 0.61 (the
+       model has no bias start-up); bandwidth within 1.05 % (fs_hot_lv); ``model_psrr_1mhz`` 45.5 dB at
+       least, 24.1 to 24.4 dB with the plain-Miller fault (L, extracted core).
    * - T8
      - The ``tool:`` row of ``signoff/pending`` was false (signoff writes 'schematic' because csa_bias and
        csa_network have no layout, as its closing line says); records ran on trees with uncommitted changes;
@@ -507,7 +520,9 @@ macro, which are not built yet.
        is the slow one.
      - Rows ``startup`` and ``startup_margin``; project rows ``wakeup_tt``, ``wakeup`` and ``wakeup_in_ramp``
        (bench ``wakeup``: warm, cold and during the supply ramp, codes 0, 16 and 31)
-     - @P1RESULT@
+     - Warm wake-up 5.7 to 7.8 us, cold 14.0 to 20.3 us (16.9 us at tt against 20), the worst at codes 0 and
+       31; en rising in the supply ramp 10.6 to 18.8 us from the ramp's end; start-up 16.6 us at tt and 19.8 us
+       at ss_cold (L, extracted core).
    * - P2
      - A CMRR row gated at 66 dB over 20 samples passes with a probability of 0.70.
      - medium
@@ -535,4 +550,6 @@ macro, which are not built yet.
        (``startup_open``, ``startup_no_shutdown``) patch its schematic alone; labelling the held nets and a
        start-up bench that fails on a missing node come with the bias's layout.
      - ``[[fault]]`` entries of ``signoff/csa.toml``
-     - @P5RESULT@
+     - ``pulldown_on`` caught by ``supply_current`` (532 uA at tt against 300), ``plain_miller`` by
+       ``psrr_1mhz`` and ``model_psrr_1mhz`` (24.1 dB against 30), ``startup_open`` by ``startup``,
+       ``startup_no_shutdown`` by ``off_current`` (156 uA against 1) (L).
