@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 // The ports are those of the top cell csa. model/bench.py fits every parameter
 // at the corner from block simulations of the transistors; the defaults are
-// round figures of its tt fit on the schematic (run M of the README). The
+// round figures of its tt fit on the schematic (commit dd6bf28). The
 // source beside each parameter names the deck of model/bench.py and the
 // figure it comes from.
 //
