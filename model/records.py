@@ -66,6 +66,33 @@ def read_parameters(deck):
     return parameters, float(vdd.group(1))
 
 
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+ERROR_FIGURES = ("transistor_psrr_100khz_db", "model_psrr_100khz_db", "transistor_psrr_3mhz_db",
+                 "model_psrr_3mhz_db", "transistor_bw_khz", "model_bw_khz", "bw_err_pct", "settle_powerup_ratio",
+                 "settle_step_ratio", "settle_over_rise_ratio", "settle_over_fall_ratio", "transistor_wake_warm_us",
+                 "model_wake_warm_us", "transistor_wake_cold_us", "model_wake_cold_us")
+
+
+def read_figures(log):
+    """The figures that the bench model_time printed ('name = value' lines of its command.log)."""
+    log = Path(log)
+    if not log.is_file():
+        raise RecordError(f"no bench output {log}")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"{log}: unreadable '{line.strip()}'") from None
+    if missing := [name for name in ERROR_FIGURES if name not in found]:
+        raise RecordError(f"{log}: no {', '.join(missing)}")
+    if not all(math.isfinite(found[name]) for name in ERROR_FIGURES):
+        raise RecordError(f"{log}: a figure is not a number")
+    return found
+
+
 def read_offsets(path):
     """Pre-trim offsets (uV) of the transistor record doc/records/montecarlo.csv."""
     path = Path(path)
@@ -277,6 +304,30 @@ def write(path, rows, header):
     for row in rows:
         lines.append(f"| {row['corner']} | {row['samples']} | {row['worst']:.1f} | {row['yield400'] * 100:.2f} % | "
                      f"{row['yield1500'] * 100:.2f} % | {row['ends']} |")
+    lines += ["", "## 4. Errors where the model was not fitted", "",
+              "The bench `model_time` of the same run prints these beside the fit: the model's input-referred PSRR "
+              "at 100 kHz and 3 MHz, where the supply curve is not fitted, and its closed-loop bandwidth, which "
+              "follows from the fitted loop, each against the transistors'; and the settling times from power-up, "
+              "after the step and after each edge of the overdrive, as the model's over the transistors', none of "
+              "which is fitted. Only the warm wake-up at code 16 is fitted (through t_wake); the cold one is not.",
+              "",
+              "| corner | PSRR 100 kHz, dB: transistors / model | PSRR 3 MHz, dB: transistors / model | "
+              "bandwidth error (%) | settling ratio: power-up / step / overdrive rise / fall | "
+              "wake-up, us: warm / cold, transistors against model |",
+              "|---|---|---|---|---|---|"]
+    for row in rows:
+        f = row["figures"]
+        lines.append(f"| {row['corner']} | {f['transistor_psrr_100khz_db']:.2f} / {f['model_psrr_100khz_db']:.2f} | "
+                     f"{f['transistor_psrr_3mhz_db']:.2f} / {f['model_psrr_3mhz_db']:.2f} | {f['bw_err_pct']:.2f} | "
+                     f"{f['settle_powerup_ratio']:.2f} / {f['settle_step_ratio']:.2f} / "
+                     f"{f['settle_over_rise_ratio']:.2f} / {f['settle_over_fall_ratio']:.2f} | "
+                     f"{f['transistor_wake_warm_us']:.2f} / {f['transistor_wake_cold_us']:.2f} against "
+                     f"{f['model_wake_warm_us']:.2f} / {f['model_wake_cold_us']:.2f} |")
+    lines += ["", "What the model cannot show: the wake-up's shape and its slower cold path at codes 0 and 31 (the "
+              "DAC's gate line slewing from vdd), and its dependence on the trim code; the bias's start-up at "
+              "power-up, so it settles from power-up in about half the transistors' time; the supply current in "
+              "transients and with out at a rail; the transistors' soft low rail at the hot corners; the open-loop "
+              "gain along the swing, which it carries only as one exponential fall a side (model/README.md)."]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -304,11 +355,13 @@ def main(arguments=None):
             gain, gain_err, inl = linearity(vsh, out)
             fundamental, ripple, harmonics = spectrum(folder, parameters, vdd)
             residuals, ends = calibration(parameters, drawn)
+            figures = read_figures(Path(options.run) / "model_time" / corner / "command.log")
             rows.append({"corner": corner, "gain": gain, "gain_err": gain_err, "inl": inl, "out_lo": out[0],
                          "out_hi": out[-1], "fundamental": fundamental, "ripple": ripple, "harmonics": harmonics,
                          "samples": options.samples, "worst": float(np.max(np.abs(residuals))),
                          "yield400": float(np.mean(np.abs(residuals) <= LIMITS_UV[0])),
-                         "yield1500": float(np.mean(np.abs(residuals) <= LIMITS_UV[1])), "ends": ends})
+                         "yield1500": float(np.mean(np.abs(residuals) <= LIMITS_UV[1])), "ends": ends,
+                         "figures": figures})
             print(f"model-records {corner}: gain {gain:.5f}, deviation {inl:.3f} uV, ripple {ripple * 1e6:.1f} uV, "
                   f"trimmed worst {rows[-1]['worst']:.1f} uV")
         header = ("# Records by the Verilog-A model\n\nGenerated by model/records.py (make model-records). Every figure "

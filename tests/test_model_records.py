@@ -84,3 +84,23 @@ def test_model_instance_takes_en_high():
     instance = [line for line in records.model_lines(parameters).splitlines() if line.startswith("nva")]
     assert instance == ["nva sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd 0 csa_va"]
     assert "ven en 0 dc 1.62" in records.drive(vdd, "dc 1.62", "dc 0", "dc 0").splitlines()
+
+
+# ------------------------------------------------------------------------------
+# the bench's own figures for the errors off the fit points
+# ------------------------------------------------------------------------------
+
+def test_figures_read_by_name():
+    found = records.read_figures(CASES / "model_time_figures.log")
+    assert found["transistor_psrr_100khz_db"] == pytest.approx(68.3313)
+    assert found["model_psrr_3mhz_db"] == pytest.approx(53.1518)
+    assert found["settle_step_ratio"] == pytest.approx(1.21)
+    # transistors' and model's figures kept apart, not swapped
+    assert found["transistor_wake_warm_us"] < found["model_wake_warm_us"]
+
+
+@pytest.mark.parametrize("name", ["model_time_figures_short.log", "model_time_figures_garbled.log",
+                                  "model_time_none.log"])
+def test_figures_missing_or_garbled_fail(name):
+    with pytest.raises(records.RecordError):
+        records.read_figures(CASES / name)
