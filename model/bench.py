@@ -374,19 +374,9 @@ def settling_times(runs, level):
     return found
 
 
-def frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, numerator, denominator, value,
-                      bw_transistors, f_ps, supply):
-    """Bandwidth and supply rejection of the model against the transistors' (bench `model`): the linear part of
-    the fit only; the swing, slew and wake-up parameters keep csa.va's defaults, which no AC figure reads."""
-    parameters = {
-        "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
-        "vos16": vos16, "dac_step": step, "vdd0": vdd, "psr_in": psr_in,
-        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
-        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
-        "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
-    }
-    said = simulate(work, "model", model_deck(vdd, temp, parameters, swing=False))
-    model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
+def ac_figures(work, bw_transistors, f_ps, supply):
+    """The model's closed-loop bandwidth and input-referred PSRR from its AC tables in `work`, each against the
+    transistors'; writes the model's closed-loop curve."""
     f_m, model_ac = fit.read_table(work / "model_ac.txt", ["v(out)"])
     f_mp, model_ps = fit.read_table(work / "model_psrr.txt", ["v(out)"])
     bw_model = fit.bandwidth(f_m, model_ac["v(out)"])
@@ -405,6 +395,23 @@ def frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, n
         tag = f"{f / 1e3:g}khz" if f < 1e6 else f"{f / 1e6:g}mhz"
         figures[f"model_psrr_{tag}_db"] = psrr[f][0]
         figures[f"transistor_psrr_{tag}_db"] = psrr[f][1]
+    return figures
+
+
+def frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, numerator, denominator, value,
+                      bw_transistors, f_ps, supply):
+    """Bandwidth and supply rejection of the model against the transistors' (bench `model`): the linear part of
+    the fit only; the swing, slew and wake-up parameters keep csa.va's defaults, which no AC figure reads."""
+    parameters = {
+        "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
+        "vos16": vos16, "dac_step": step, "vdd0": vdd, "psr_in": psr_in,
+        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
+        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
+        "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
+    }
+    said = simulate(work, "model", model_deck(vdd, temp, parameters, swing=False))
+    model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
+    figures = ac_figures(work, bw_transistors, f_ps, supply)
     figures.update({
         "a_0": opamp["a0"],
         "gbw_mhz": opamp["gbw"] / 1e6,
@@ -495,32 +502,14 @@ def run(part="full"):
 
     said = simulate(work, "model", model_deck(vdd, temp, parameters))
     model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
-    f_m, model_ac = fit.read_table(work / "model_ac.txt", ["v(out)"])
-    f_mp, model_ps = fit.read_table(work / "model_psrr.txt", ["v(out)"])
-    bw_model = fit.bandwidth(f_m, model_ac["v(out)"])
-    fit.write_curve(work / "curve_model_ac.txt", f_m, model_ac["v(out)"])
+    figures = ac_figures(work, bw_transistors, f_ps, supply)
     shunt_m, out_m, _ = swing(work, "model")
 
     simulate(work, "model_time", model_time_deck(vdd, temp, parameters, "mtime"))
     model = settling_times(transients(work, "mtime"), level)
 
-    psrr = {f: (fit.psrr_db(f_mp, model_ps["v(out)"], f), fit.psrr_db(f_ps, supply["v(out)"], f))
-            for f in (F_PSRR, *F_JUDGED)}
     ratios = {name: fit.ratio(model[name], transistors[name], name) for name, *_ in WINDOWS}
-
-    figures = {
-        "bw_err_pct": abs(bw_model - bw_transistors) / bw_transistors * 100,
-        "model_bw_khz": bw_model / 1e3,
-        "transistor_bw_khz": bw_transistors / 1e3,
-        "model_psrr_1mhz_db": psrr[F_PSRR][0],
-        "transistor_psrr_1mhz_db": psrr[F_PSRR][1],
-        "psrr_err_db": fit.worst({f: abs(psrr[f][0] - psrr[f][1]) for f in F_JUDGED})[1],
-        "settle_ratio": fit.worst(ratios)[1],
-    }
-    for f in F_JUDGED:
-        tag = f"{f / 1e3:g}khz" if f < 1e6 else f"{f / 1e6:g}mhz"
-        figures[f"model_psrr_{tag}_db"] = psrr[f][0]
-        figures[f"transistor_psrr_{tag}_db"] = psrr[f][1]
+    figures["settle_ratio"] = fit.worst(ratios)[1]
     for name in ratios:
         figures[f"settle_{name}_ratio"] = ratios[name]
         figures[f"transistor_{name}_us"] = transistors[name] * 1e6
