@@ -3,9 +3,12 @@
 `csa.va` is a behavioural model of the whole amplifier, with the ports of the transistor top cell `csa`
 (`sp sn ref out trim0 trim1 trim2 trim3 trim4 en vdd vss`), so it stands in any bench's circuit in place of the
 transistors. It is continuous-time only: OpenVAF compiles it (`make model` writes `build/model/csa.osdi`) and
-ngspice loads it with `pre_osdi`. The bench `model` of `signoff/csa.toml` (`model/bench.py`) fits every
-parameter at the corner from block simulations of the transistors that it runs itself, then runs the model in
-the same decks and compares the two.
+ngspice loads it with `pre_osdi`. Two command benches of `signoff/csa.toml` run `model/bench.py`, which fits
+the parameters at the corner from block simulations of the transistors that it runs itself, then runs the model
+in the same decks and compares the two. The bench `model` (`--part frequency`) takes only the linear part of the
+fit and judges the closed-loop bandwidth and the supply rejection. The bench `model_time` (`--part full`) takes
+the whole fit, judges the settling and the wake-up, and its fitted parameters feed the records by the model
+(`model/records.py`, `make model-records`). Benches share no results, so each refits at every run.
 
 ## 1. Equations
 
@@ -42,7 +45,8 @@ row times the output's fall, which `roff` and the load set).
 ## 2. Fit (`model/bench.py`)
 
 At each corner, with the netlist that signoff gives, the bench runs these transistor decks, fits, and then runs
-the model in the same drive:
+the model in the same drive. The bench `model` runs the loop deck, the closed deck without the swing sweep, and
+the model's AC runs; `model_time` runs all of them:
 
 1. loop deck: the gain-of-20 loop with 10 pF, broken between the core's output and the network's, by Tian's
    two injections; `T(f)` from 10 Hz up to three times the crossover is fitted by least squares on its
@@ -74,29 +78,31 @@ The settling times are taken as in the function rows: from the start of a window
 for a wake-up) to the last exit from 15 mV of the transistors' settled level (their mean over the window's
 last 10 us, 5 us for the overdrive and the wake-ups). A curve outside the band at the window's end reads the
 whole window, so a model that does not settle reads a failing ratio. The rows `model_bandwidth` (locked),
-`model_psrr_1mhz`, `model_psrr_error` (the larger PSRR error at 100 kHz and 3 MHz) and `model_settling` (the
-largest of the four settling ratios) read the bench's figures.
+`model_psrr_1mhz` and `model_psrr_error` (the larger PSRR error at 100 kHz and 3 MHz) read the figures of the
+bench `model`, and `model_settling` (the largest of the four settling ratios) those of `model_time`. Both
+benches fit the loop and the supply path from the same decks, and in run C (README) their common figures agreed
+to the printed digits at every corner.
 
 ## 3. Errors where the model was not fitted
 
-The figures below come from `make model-records NETLIST=schematic JOBS=2`, which ran
-`signoff sim signoff/csa.toml model --schematic --samples 0 -j 2` on commit dd6bf28 (no uncommitted change),
-2026-12-26. The model and the bench are the same as on commit 2751a4d, whose run gave the same figures. After
-run M only the defaults of `csa.va` were set to the tt fit of this run (the bench passes every fitted
-parameter). A tt run after that gave every figure of the bench unchanged. Both the transistors and the model were fitted and compared with every cell as its schematic
-(`csa_bias`, `csa_core` and `csa_network`), since the drawn core has no en pin yet. The transistors' figures
-come from the schematic and the model's from the model. All four model rows were met at all five corners.
+The figures below come from `make model-records JOBS=2`, which ran `signoff sim signoff/csa.toml model_time
+-j 2` on commit 06bcf62 in a clean clone with no uncommitted change, 2026-12-26, exit status 0. The netlist is
+the drawn core extracted by Magic (capacitance only) inside the schematic bias and network, so the transistors'
+figures come from the extracted core and the model's from the model. `signoff run signoff/csa.toml` on the same
+commit (the README's run C) gave every figure of `model` and `model_time` below unchanged at every corner, and
+all four model rows were met at all five corners.
 
 The model is fitted to the supply curve away from 100 kHz and 3 MHz and judged there. The bandwidth is not
-fitted either, since the loop is fitted and the closed loop follows from it. The table gives both.
+fitted either, since the loop is fitted and the closed loop follows from it. The table gives both, with the PSRR
+at 1 MHz, which lies on the fit points.
 
-| corner | PSRR at 100 kHz, dB: transistors / model / error | PSRR at 3 MHz, dB: transistors / model / error | bandwidth, kHz: transistors / model / error % |
-|---|---|---|---|
-| tt | 68.90 / 68.98 / +0.08 | 56.12 / 56.14 / +0.02 | 804.1 / 805.0 / 0.11 |
-| ss_cold | 68.72 / 68.78 / +0.06 | 55.70 / 55.68 / -0.02 | 595.3 / 593.8 / 0.24 |
-| ff_hot | 68.89 / 68.94 / +0.05 | 54.88 / 54.91 / +0.03 | 1127.2 / 1135.2 / 0.71 |
-| ff_hot_lv | 65.99 / 66.05 / +0.06 | 55.29 / 55.32 / +0.03 | 1090.2 / 1098.6 / 0.77 |
-| fs_hot_lv | 63.81 / 63.84 / +0.04 | 56.46 / 56.50 / +0.04 | 1094.3 / 1103.3 / 0.81 |
+| corner | PSRR at 100 kHz, dB: transistors / model / error | PSRR at 3 MHz, dB: transistors / model / error | PSRR at 1 MHz, dB: transistors / model | bandwidth, kHz: transistors / model / error % |
+|---|---|---|---|---|
+| tt | 68.33 / 68.21 / -0.12 | 53.17 / 53.15 / -0.02 | 51.22 / 51.18 | 770.3 / 771.3 / 0.13 |
+| ss_cold | 67.89 / 67.80 / -0.10 | 51.97 / 51.96 / -0.02 | 50.58 / 50.60 | 568.9 / 567.3 / 0.28 |
+| ff_hot | 68.52 / 68.41 / -0.11 | 53.47 / 53.45 / -0.01 | 49.93 / 49.89 | 1079.2 / 1088.7 / 0.88 |
+| ff_hot_lv | 65.61 / 65.54 / -0.07 | 53.87 / 53.86 / -0.01 | 47.56 / 47.53 | 1044.3 / 1054.1 / 0.94 |
+| fs_hot_lv | 63.55 / 63.51 / -0.04 | 54.79 / 54.78 / -0.00 | 45.49 / 45.47 | 1056.6 / 1067.7 / 1.05 |
 
 The settling times and the wake-ups follow, each as transistors / model in us, and each settling time with
 the model's ratio. Only the warm wake-up's time is fitted, through `t_wake`. The slew rates come from the
@@ -104,46 +110,57 @@ overdrive's edges, but its settling times are not fitted.
 
 | corner | power-up | step at 60 us | overdrive, rising | overdrive, falling | wake-up, warm | wake-up, cold |
 |---|---|---|---|---|---|---|
-| tt | 10.61 / 5.57 / 0.53 | 0.66 / 0.79 / 1.20 | 1.18 / 1.16 / 0.98 | 0.88 / 0.84 / 0.96 | 3.17 / 3.24 | 3.26 / 3.24 |
-| ss_cold | 12.88 / 6.42 / 0.50 | 0.92 / 1.18 / 1.28 | 1.69 / 1.56 / 0.92 | 1.07 / 0.98 / 0.91 | 4.13 / 4.21 | 4.54 / 4.22 |
-| ff_hot | 8.73 / 5.22 / 0.60 | 0.77 / 0.51 / 0.66 | 0.91 / 0.90 / 0.99 | 0.73 / 0.72 / 0.99 | 2.68 / 2.69 | 2.55 / 2.69 |
-| ff_hot_lv | 9.93 / 5.42 / 0.55 | 0.78 / 0.53 / 0.68 | 0.72 / 0.78 / 1.08 | 0.70 / 0.67 / 0.96 | 2.50 / 2.50 | 2.55 / 2.50 |
-| fs_hot_lv | 9.94 / 5.50 / 0.55 | 0.80 / 0.52 / 0.65 | 0.70 / 0.76 / 1.10 | 0.71 / 0.67 / 0.94 | 2.55 / 2.55 | 2.60 / 2.55 |
+| tt | 10.80 / 5.69 / 0.53 | 0.69 / 0.84 / 1.21 | 1.24 / 1.21 / 0.97 | 0.91 / 0.86 / 0.94 | 3.35 / 3.40 | 3.41 / 3.41 |
+| ss_cold | 13.10 / 6.36 / 0.49 | 0.94 / 1.24 / 1.33 | 1.73 / 1.60 / 0.93 | 1.13 / 1.00 / 0.89 | 4.12 / 4.22 | 4.80 / 4.24 |
+| ff_hot | 8.79 / 5.33 / 0.61 | 0.79 / 0.54 / 0.68 | 0.97 / 0.95 / 0.97 | 0.75 / 0.73 / 0.96 | 2.85 / 2.87 | 2.65 / 2.84 |
+| ff_hot_lv | 10.00 / 5.48 / 0.55 | 0.80 / 0.56 / 0.70 | 0.77 / 0.81 / 1.05 | 0.72 / 0.68 / 0.93 | 2.57 / 2.57 | 2.69 / 2.59 |
+| fs_hot_lv | 10.03 / 5.57 / 0.56 | 0.84 / 0.55 / 0.66 | 0.78 / 0.82 / 1.06 | 0.75 / 0.69 / 0.92 | 2.67 / 2.69 | 2.74 / 2.64 |
 
-The fitted parameters of the same run are these. The supply fit's residual is the RMS of the model's
-closed-loop error over the fit points.
+`model_settling` reads the largest ratio of the first four columns: 1.33, after the step at ss_cold. The
+power-up ratios are below 1 at every corner for the reason given in section 4.
 
-| corner | a0 | gbw, MHz | f0, MHz | zeta | slew rise / fall, V/us | vsat_lo / vsat_hi, mV | vknee_lo / vknee_hi, mV | t_wake, us | roff, Ohm | off current, nA | idle, uA | supply fit, dB RMS |
+The fitted parameters of the same run are these. The supply fit's residual is the RMS over the fit points of
+|ln(model / transistors)| of the closed-loop supply transfer, a complex ratio, so 0.01 stands for about 1 % in
+magnitude and phase together.
+
+| corner | a0 | gbw, MHz | f0, MHz | zeta | slew rise / fall, V/us | vsat_lo / vsat_hi, mV | vknee_lo / vknee_hi, mV | t_wake, us | roff, Ohm | off current, nA | idle, uA | supply fit residual |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 114323 | 12.34 | 7.06 | 1.874 | 1.93 / 3.27 | 0.00 / 2.83 | 142 / 147 | 3.55 | 1058 | 0.9 | 106.9 | 0.040 |
-| ss_cold | 117749 | 9.66 | 5.62 | 1.430 | 1.15 / 2.32 | 0.00 / 2.16 | 80 / 119 | 4.16 | 922 | 0.1 | 76.9 | 0.031 |
-| ff_hot | 37757 | 16.67 | 9.37 | 2.498 | 3.22 / 4.72 | 2.04 / 3.84 | 257 / 131 | 3.72 | 1243 | 499.8 | 154.5 | 0.033 |
-| ff_hot_lv | 37854 | 16.19 | 9.55 | 2.563 | 3.07 / 4.39 | 1.85 / 5.04 | 234 / 197 | 2.73 | 1505 | 454.7 | 150.0 | 0.034 |
-| fs_hot_lv | 16717 | 16.26 | 10.31 | 2.831 | 3.21 / 4.48 | 5.77 / 5.21 | 240 / 164 | 2.81 | 1671 | 1368.2 | 157.0 | 0.027 |
+| tt | 114305 | 11.76 | 5.61 | 1.541 | 1.83 / 3.23 | 0.00 / 2.83 | 142 / 147 | 3.72 | 1058 | 1.0 | 106.9 | 0.0073 |
+| ss_cold | 115295 | 9.20 | 4.62 | 1.222 | 1.11 / 2.26 | 0.00 / 2.13 | 79 / 118 | 3.95 | 922 | 0.2 | 76.4 | 0.0057 |
+| ff_hot | 38740 | 15.84 | 7.02 | 1.932 | 3.00 / 4.71 | 2.01 / 3.89 | 259 / 132 | 3.91 | 1243 | 503.1 | 155.0 | 0.0070 |
+| ff_hot_lv | 38814 | 15.39 | 7.04 | 1.949 | 2.87 / 4.37 | 1.82 / 5.09 | 235 / 199 | 2.80 | 1505 | 457.7 | 150.5 | 0.0043 |
+| fs_hot_lv | 18460 | 15.58 | 7.58 | 2.163 | 2.84 / 4.38 | 5.44 / 5.13 | 240 / 172 | 2.94 | 1671 | 1383.8 | 155.9 | 0.0027 |
 
-The same bench on a copy of commit 2751a4d with the plain-Miller fault (`tests/faults/plain_miller.patch`)
-applied, on the schematic, gives `model_psrr_1mhz` of 24.32 to 24.65 dB at the five corners (the transistors'
-figure within 0.01 dB at each), so the row fails as the fault's entry asks. After merging, the figures here are to be
-rerun with the extracted core (`make model-records`, whose NETLIST defaults to extracted).
+The defaults of `csa.va` are still the tt fit of an earlier run on the schematic (commit dd6bf28); every bench
+passes all fitted parameters, so the defaults enter no figure here.
+
+In the same run C, the fault `plain_miller_model` (`tests/faults/plain_miller.patch`, which patches the op-amp's
+schematic and its layout script alike) gave `model_psrr_1mhz` of 24.12 to 24.44 dB at the five corners, with
+the transistors' figure within 0.005 dB at each, so the row fails as the fault's entry asks.
 
 ## 4. What the model cannot show
 
-- The wake-up shape. In the warm wake-up at tt the transistors' out stays below 0.2 V for 1.8 us after en
-  rises while the bias starts, then overshoots to 1.74 V within 0.5 us and settles. The model's one lag
+The transistors' figures in this section come from the curves of the run of section 3 (extracted core, commit
+06bcf62), and the wake-up times by trim code from the bench `wakeup` of run C (README), also on the extracted
+core.
+
+- The wake-up shape. In the warm wake-up at tt the transistors' out stays below 0.2 V for 2.0 us after en
+  rises while the bias starts, then overshoots to 1.69 V within 0.5 us and settles. The model's one lag
   opens the output's upper limit and out follows it up, so only the settling time of the warm wake-up at
   code 16 is fitted. The cold wake-up's slower path (the DAC's gate line, charged with the supply, slewing
-  down on a small sink) is not in the model: at ss_cold the transistors take 4.54 us cold against 4.13 us
-  warm, and the model 4.22 us. Nor is the dependence on the trim code. The wakeup rows, worst over codes 0,
-  16 and 31 and over warm and cold, are the transistors' alone. With en rising during the supply ramp, the
-  model wakes as soon as en is above 0.3 V.
+  down on a small sink) is not in the model: at ss_cold the transistors take 4.80 us cold against 4.12 us
+  warm at code 16, and the model 4.24 and 4.22 us. Nor is the dependence on the trim code: at codes 0 and 31
+  the transistors take 13.9 to 20.3 us cold and 5.6 to 7.8 us warm over the corners, against 2.5 to 4.7 us at
+  code 16. The wakeup rows, worst over codes 0, 16 and 31 and over warm and cold, are the transistors' alone.
+  With en rising during the supply ramp, the model wakes as soon as en is above 0.3 V.
 - The power-up. The model's limits open with the same lag from the start of the supply ramp, and it has no
-  supply threshold for its bias. So it settles from power-up in 0.50 to 0.60 of the transistors' time. The
+  supply threshold for its bias. So it settles from power-up in 0.49 to 0.61 of the transistors' time. The
   start-up rows are the transistors' alone.
-- The supply current in transients and at the rails. At tt the transistors draw up to 177 uA in the cold
-  wake-up and 129 uA while slewing, against 106.9 uA idle. At the low rail they draw 67.0 uA, since the
-  output device turns off. The model holds `idd0` plus the load current.
-- The soft low rail at the hot corners. At fs_hot_lv the transistors' out is 34.4 mV at -45 mV, where the
-  line meets vss, and still 6.6 mV at -60 mV, so it keeps falling slowly with overdrive. The model holds the
+- The supply current in transients and at the rails. At tt the transistors draw up to 192 uA after en rises
+  in the cold wake-up and 128 uA in the overdrive, against 106.9 uA idle. At the low rail (-60 mV) they draw
+  67.0 uA, since the output device turns off. The model holds `idd0` plus the load current.
+- The soft low rail at the hot corners. At fs_hot_lv the transistors' out is 32.8 mV at -45 mV, where the
+  line meets vss, and still 6.2 mV at -60 mV, so it keeps falling slowly with overdrive. The model holds the
   limit that it reads at -60 mV.
 - The open-loop gain along the swing. Near the rails the gain falls as one exponential a side, fitted to the
   closed-loop departure. The transistors' gain at 0.4 and 1.4 V (`openloop_gain_ends`) is not what the model
