@@ -85,14 +85,14 @@ to the printed digits at every corner.
 
 ## 3. Errors where the model was not fitted
 
-The figures below come from `make model-records JOBS=2`, which ran `signoff sim signoff/csa.toml model_time
--j 2` on commit 06bcf62 in a clean clone with no uncommitted change, 2026-12-26, exit status 0. The netlist is
-the drawn core extracted by Magic (capacitance only) inside the schematic bias and network, so the transistors'
-figures come from the extracted core and the model's from the model. `signoff run signoff/csa.toml` on the same
-commit (the README's run C) gave every figure of `model` and `model_time` below unchanged at every corner, and
-all four model rows were met at all five corners. The records by the model (`doc/records/model.md`) were
-generated again on commit 2d9c931, whose changes from 06bcf62 touch the records' script and documents but not
-the circuit, the model or its bench; the record's errors, in its section 4, are those below.
+The figures below come from `make model-records JOBS=2`, which ran `signoff sim signoff/csa.toml model_time -j 2`
+on commit 06bcf62 in a clean clone with no uncommitted change, 2026-12-26, exit status 0. The netlist is the drawn
+core extracted by Magic (capacitance only) inside the schematic bias and network, so the transistors' figures come
+from the extracted core and the model's from the model. `signoff run signoff/csa.toml` on the same commit (the
+README's run C) gave every figure of `model` and `model_time` below unchanged at every corner, and all four model
+rows were met at all five corners. The records by the model (`doc/records/model.md`) were generated again on
+commit 2d9c931, whose changes from 06bcf62 touch the records' script, documents and a comment of `csa.va`, not the
+circuit, the model's equations or its bench; the record's errors, in its section 4, are those below.
 
 The model is fitted to the supply curve away from 100 kHz and 3 MHz and judged there. The bandwidth is not
 fitted either, since the loop is fitted and the closed loop follows from it. The table gives both, with the PSRR
