@@ -184,8 +184,9 @@ circuits.
      - ``signoff run signoff/csa_schematic.toml``, 2026-12-26, commit 06bcf62, SIGNOFF PASS
      - schematic
    * - M
-     - ``make montecarlo``, 2026-12-25, commit 6604679 (the record *Offset and trim over mismatch*), before the
-       shutdown devices were added
+     - the steps of ``make montecarlo`` (``signoff sim signoff/csa.toml trim --corner tt --samples 200 -j 3``
+       and ``records/montecarlo.py``, compared against run C's 20 samples), 2026-12-26, commit 06bcf62 in a
+       clean clone (the record *Offset and trim over mismatch*)
      - extraction, 200 samples at tt
 
 Runs X, D and E are the README's runs, and M is that of the README's Monte Carlo record. Run S's
@@ -419,7 +420,7 @@ they have one.
    * - Offset before trim, code 16, sigma of 20 samples
      - reported
      - 535 uV
-     - tt only; 701 uV over 200 samples of the circuit before the shutdown devices (run M)
+     - tt only; 702 uV over 200 samples (run M)
      - reported
    * - Overshoot after the -15 to +15 mV step
      - reported
@@ -752,8 +753,7 @@ in small print. The curves below come from runs S and T on commit 06bcf62.
 .. figure:: offset_histogram.png
 
    Offset before trim and after the trim search at 27 C over 200 mismatch samples at tt, extraction (run M,
-   drawn by ``records/histogram.py``), on commit 6604679, before the shutdown devices were added; it has not
-   been drawn again for commit 06bcf62.
+   drawn by ``records/histogram.py``).
 
 .. figure:: csa_core_layout.png
 
@@ -819,9 +819,8 @@ The trim pins are static. The trim search (``make trim``, and the ``trim`` bench
 27 C offset and picks the code; one code moves the input-referred offset by 591 to 660 uV over the corners
 (run S), and the range from code 16 is at least +8.89 / -9.48 mV (``ss_cold``, run S). Over the 20 samples of
 run S the search left at most 297 uV at 27 C and the code held at 27 C drifted at most 102 uV at -40 and
-105 C. Over 200 samples of the circuit before the shutdown devices (run M, commit 6604679) it left at most
-318.5 uV, the drift was at most 130.3 uV, and no sample trimmed to an end code; those 200 samples have not been
-run again on commit 06bcf62.
+105 C. Over 200 samples (run M) it left at most 312.9 uV, the drift was at most 145.6 uV, and no sample
+trimmed to an end code.
 
 7.4 Using the shutdown pin
 --------------------------
@@ -887,5 +886,4 @@ margin row and every shutdown row is met at the five corners; the items bear on 
 
 Beyond that list, some behaviours are not measured: the recovery from a shunt voltage past its range and the
 input current while the output is held at a rail (section 7.2), the wake-up after an off time longer than
-20 us (section 7.4), and the shutdown and wake-up benches at the crossings beyond the five corners. The Monte
-Carlo record of 200 samples (run M) predates the shutdown devices and has not been repeated.
+20 us (section 7.4), and the shutdown and wake-up benches at the crossings beyond the five corners.
