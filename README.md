@@ -177,7 +177,7 @@ Four records longer than CI are kept under `doc/records/`, each naming its run a
 | *Corner crossings* (`crossings.md`) | `make crossings JOBS=2`, 2026-12-26, commit 06bcf62 | schematic | the benches dac, gain, headroom, loop, network, psrr, startup and step at six crossings: every row met but the headroom budget at ss, -40 C, 1.62 V with low resistors, 38.3 mV, where the DAC's bias leg and its cascode share the room under the DAC's gate line; the smallest DAC step 540.7 uV at ff, -40 C, 1.98 V; the shutdown and wakeup benches were not run there |
 | *Extraction's effect* (`extraction.md`) | run X above, 2026-12-26, commit 06bcf62 | schematic beside extracted core | each row's worst figure both ways (the schematic column above), and the folds' extracted capacitance with the DAC's trim and select lines |
 | *Offset and trim over mismatch* (`montecarlo.md`, histogram `doc/offset_histogram.png`) | the steps of `make montecarlo` (`signoff sim signoff/csa.toml trim --corner tt --samples 200 -j 3` and `records/montecarlo.py`, compared against run C's 20 samples), 2026-12-26, commit 06bcf62 | extracted core | 200 samples: pre-trim sigma 702 uV, trimmed offset at most 312.9 uV, drift at most 145.6 uV, no sample past either limit and none trimmed to an end code |
-| *Records by the Verilog-A model* (`model.md`) | `make model-records JOBS=2`, 2026-12-26, commit 2d9c931 (the model and its bench as on 06bcf62) | model fitted to the extracted core in the schematic bias and network | linearity over the shunt range, the output spectrum with a 1 MHz supply ripple, trim calibration over 1000 drawn offsets, and the model's errors where it was not fitted; every figure of the first three from the model |
+| *Records by the Verilog-A model* (`model.md`) | `make model-records JOBS=4`, 2026-12-26, commit a6d2d4d (the circuit, the model and its bench's figures as on 06bcf62; its trim calibration draws from the Monte Carlo record on 06bcf62) | model fitted to the extracted core in the schematic bias and network | linearity over the shunt range, the output spectrum with a 1 MHz supply ripple, trim calibration over 1000 drawn offsets, and the model's errors where it was not fitted; every figure of the first three from the model |
 
 ## 4. Layout
 

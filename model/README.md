@@ -91,8 +91,10 @@ core extracted by Magic (capacitance only) inside the schematic bias and network
 from the extracted core and the model's from the model. `signoff run signoff/csa.toml` on the same commit (the
 README's run C) gave every figure of `model` and `model_time` below unchanged at every corner, and all four model
 rows were met at all five corners. The records by the model (`doc/records/model.md`) were generated again on
-commit 2d9c931, whose changes from 06bcf62 touch the records' script, documents and a comment of `csa.va`, not the
-circuit, the model's equations or its bench; the record's errors, in its section 4, are those below.
+commit a6d2d4d, whose changes from 06bcf62 touch the records' script, documents, the Monte Carlo record (whose
+offsets the record's trim calibration draws from) and a comment of `csa.va`, and gather the bench's AC figures in
+one function (the same figures at tt), not the circuit or the model's equations; the record's errors, in its
+section 4, are those below.
 
 The model is fitted to the supply curve away from 100 kHz and 3 MHz and judged there. The bandwidth is not
 fitted either, since the loop is fitted and the closed loop follows from it. The table gives both, with the PSRR
