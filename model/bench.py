@@ -398,31 +398,18 @@ def ac_figures(work, bw_transistors, f_ps, supply):
     return figures
 
 
-def frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, numerator, denominator, value,
-                      bw_transistors, f_ps, supply):
-    """Bandwidth and supply rejection of the model against the transistors' (bench `model`): the linear part of
-    the fit only; the swing, slew and wake-up parameters keep csa.va's defaults, which no AC figure reads."""
-    parameters = {
-        "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
-        "vos16": vos16, "dac_step": step, "vdd0": vdd, "psr_in": psr_in,
-        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
-        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
-        "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
-    }
-    said = simulate(work, "model", model_deck(vdd, temp, parameters, swing=False))
-    model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
-    figures = ac_figures(work, bw_transistors, f_ps, supply)
-    figures.update({
+def linear_figures(opamp, vos16, step, model_out, value, ratio):
+    """The fitted op-amp and the offset figures that both parts print."""
+    return {
         "a_0": opamp["a0"],
         "gbw_mhz": opamp["gbw"] / 1e6,
         "f0_mhz": opamp["f0"] / 1e6,
         "zeta": opamp["zeta"],
+        "dac_step_uv": step * 1e6,
         "offset_c16_uv": vos16 * 1e6,
         "model_offset_c16_uv": (model_out - value["ref_c16"]) / ratio * 1e6,
-        "dac_step_uv": step * 1e6,
         "idle_current_ua": value["idd_ua"],
-    })
-    return figures
+    }
 
 
 def run(part="full"):
@@ -458,9 +445,22 @@ def run(part="full"):
     keep = fit.fit_points(f_ps, SUPPLY_SPAN, F_JUDGED, SUPPLY_GUARD)
     psr_in, numerator, denominator, supply_rms = fit.fit_supply(f_ps[keep], supply["v(out)"][keep], opamp, beta)
 
+    # the linear part of the fit; the frequency part leaves swing, slew and wake-up at csa.va's defaults, which no
+    # AC figure reads
+    parameters = {
+        "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
+        "vos16": vos16, "dac_step": step, "vdd0": vdd, "psr_in": psr_in,
+        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
+        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
+        # vmid at the transistors' own out at code 16: their finite loop gain is already inside vos16
+        "vmid": value["out_c16"], "idd0": value["idd_ua"] * 1e-6,
+    }
     if part == "frequency":
-        return frequency_figures(work, vdd, temp, rin, ratio, opamp, vos16, step, psr_in, numerator, denominator,
-                                 value, bw_transistors, f_ps, supply)
+        said = simulate(work, "model", model_deck(vdd, temp, parameters, swing=False))
+        model_out = fit.read_values(said, ["model_out_c16"])["model_out_c16"]
+        figures = ac_figures(work, bw_transistors, f_ps, supply)
+        figures.update(linear_figures(opamp, vos16, step, model_out, value, ratio))
+        return figures
 
     shunt, out_swing, idd_swing = swing(work, "closed")
     if idd_swing[np.argmin(np.abs(shunt))] * 1e6 < SUPPLY_FLOOR_UA:
@@ -478,18 +478,11 @@ def run(part="full"):
     top = vdd - vsat_hi
     t_wake = fit.wake_lag(transistors["warm"], level["warm"], top, BAND)
 
-    # the model in the same circuits
-    parameters = {
-        "rin": rin, "ratio": ratio, "a0": opamp["a0"], "gbw": opamp["gbw"], "f0": opamp["f0"], "zeta": opamp["zeta"],
-        "sr_rise": sr_rise, "sr_fall": sr_fall, "vos16": vos16, "dac_step": step,
-        "vdd0": vdd, "psr_in": psr_in,
-        **{f"psr_n{k}": numerator[k] for k in range(fit.SUPPLY_ORDER + 1)},
-        **{f"psr_d{k}": denominator[k] for k in range(1, fit.SUPPLY_ORDER + 1)},
-        # vmid at the transistors' own out at code 16: their finite loop gain is already inside vos16
-        "vmid": value["out_c16"], "vsat_lo": vsat_lo, "vsat_hi": vsat_hi, "vknee_lo": knee_lo,
-        "vknee_hi": knee_hi,
-        "idd0": value["idd_ua"] * 1e-6, "idd_off": value["idd_off_ua"] * 1e-6, "roff": roff, "t_wake": t_wake,
-    }
+    # the model in the same circuits, with the whole fit
+    parameters.update({
+        "sr_rise": sr_rise, "sr_fall": sr_fall, "vsat_lo": vsat_lo, "vsat_hi": vsat_hi, "vknee_lo": knee_lo,
+        "vknee_hi": knee_hi, "idd_off": value["idd_off_ua"] * 1e-6, "roff": roff, "t_wake": t_wake,
+    })
     # the lag's first value assumes out follows the opening limit at once; the loop's own rise adds to it, so
     # the model's warm wake-up scales the lag to the transistors' in a few runs
     for round in range(LAG_ROUNDS):
@@ -522,10 +515,6 @@ def run(part="full"):
         "loop_t0_db": 20 * math.log10(loop_fit["t0"]),
         "loop_fc_khz": loop_fit["fc"] / 1e3,
         "loop_fit_rms": loop_fit["rms"],
-        "a_0": opamp["a0"],
-        "gbw_mhz": opamp["gbw"] / 1e6,
-        "f0_mhz": opamp["f0"] / 1e6,
-        "zeta": opamp["zeta"],
         "sr_rise_v_us": sr_rise / 1e6,
         "sr_fall_v_us": sr_fall / 1e6,
         "vsat_lo_mv": vsat_lo * 1e3,
@@ -539,13 +528,10 @@ def run(part="full"):
         "t_wake_us": parameters["t_wake"] * 1e6,
         "roff_kohm": roff / 1e3,
         "off_current_ua": value["idd_off_ua"],
-        "dac_step_uv": step * 1e6,
-        "offset_c16_uv": vos16 * 1e6,
-        "model_offset_c16_uv": (model_out - value["ref_c16"]) / ratio * 1e6,
-        "idle_current_ua": value["idd_ua"],
         "rin_kohm": rin / 1e3,
         "ratio": ratio,
     })
+    figures.update(linear_figures(opamp, vos16, step, model_out, value, ratio))
     return figures
 
 
