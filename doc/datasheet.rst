@@ -84,9 +84,10 @@ The top level is the subcircuit ``csa`` in ``spice/csa.spice``, with the pins be
        each pin's line carries a kit antenna diode (diode_pw2nd_05v5) to ``vss``
    * - ``en``
      - static digital input
-     - Enable: high (at least 0.7 ``vdd``) runs the amplifier, low (at most 0.3 ``vdd``) shuts it down and
-       holds ``out`` at ``vss``; the switching point lies at 44.9 to 56.3 % of ``vdd`` (0.77 to 0.91 V) over
-       the corners (run S, section 5.6); the line carries a kit antenna diode (diode_pw2nd_05v5) to ``vss``
+     - Enable: ``vdd`` runs the amplifier, 0 V shuts it down and holds ``out`` at ``vss``; levels between the
+       rails draw extra supply current and move the offset (section 7.4); the switching point lies at 44.9 to
+       56.3 % of ``vdd`` (0.77 to 0.91 V) over the corners (run S, section 5.6); the line carries a kit
+       antenna diode (diode_pw2nd_05v5) to ``vss``
    * - ``vdd``
      - supply
      - 1.62 to 1.98 V
@@ -470,7 +471,7 @@ The benches print more than their rows hold. These figures come from the same ru
    * - Closed-loop gain at 100 Hz
      - 26.005 dB
      - 25.996 to 26.006 dB, no peaking at any corner
-   * - Settling after the step's edge to 1 mV of the final level (``doc/plots.py``)
+   * - Settling after the rising step's edge to 1 mV of the final level (``doc/plots.py``)
      - 1438 ns
      - 1156 (ff_hot) to 1438 ns (tt)
    * - Feedback resistor Rf, each leg
@@ -775,12 +776,13 @@ current of about 0.9 V / (Rf + Rin): 1.36 uA at tt from Rf = 632 kOhm and Rin = 
 bench). Every bench drives ``ref`` through 50 ohm.
 
 Every figure of this datasheet is taken with a fixed 10 pF on ``out``. A sampling ADC also draws a charge
-from ``out`` at each sample, which no bench simulates. After a shunt step of 30 mV (0.6 V at ``out``, 10 ns
-edges) the output comes within 1 mV of its final level 1156 to 1438 ns after the edge, the slowest at ``tt``,
-with an overshoot of 0.70 % at ``tt`` and 3.44 % at most, at ``fs_hot_lv`` (run S). A sample taken at least
-1.5 us after a step of the shunt current of that size is therefore settled to 1 mV; other step sizes were not
-simulated. The closed-loop bandwidth is 569 kHz at least (run S), and shunt ripple above it reaches the ADC
-attenuated as the closed-loop curve of section 6 shows, up to 100 MHz where the curve ends.
+from ``out`` at each sample, which no bench simulates. After a rising shunt step of 30 mV, -15 to +15 mV (0.6 V
+at ``out``, 10 ns edges), the output comes within 1 mV of its final level 1156 to 1438 ns after the edge, the
+slowest at ``tt``, with an overshoot of 0.70 % at ``tt`` and 3.44 % at most, at ``fs_hot_lv`` (run S). A
+falling step of the same size settles more slowly, and at ``ss_cold`` the output was still more than 1 mV from
+its final level 1.5 us after the edge, so a wait of 1.5 us holds for rising steps only; other step sizes
+were not simulated. The closed-loop bandwidth is 569 kHz at least (run S), and shunt ripple above it reaches
+the ADC attenuated as the closed-loop curve of section 6 shows, up to 100 MHz where the curve ends.
 
 The output's settled level carries the error of the function row, 0.78 mV at tt and 2.69 mV at ``fs_hot_lv``
 (run S, no mismatch, trim code 16), on top of any offset left by the trim.
@@ -827,8 +829,9 @@ trimmed to an end code.
 
 ``en`` is a static CMOS input like the trim pins: it should be driven to ``vdd`` to run the amplifier and to
 0 V to shut it down, and never left floating. The bench takes the switching point on a slow ramp at 44.9 to
-56.3 % of ``vdd`` (run S), and the project's row holds it between 30 and 70 %, so levels within 0.3 ``vdd`` of
-either rail are read correctly at every corner.
+56.3 % of ``vdd`` (run S), and the project's row holds it between 30 and 70 %, but a level away from the
+rails is not read cleanly: at 0.3 ``vdd`` the supply at ``ff_hot`` was seen to draw far more than the off
+current given below, and at 0.7 ``vdd`` the offset moved, so ``en`` must be driven to 0 V or ``vdd``.
 
 With ``en`` low the supply draws 9.8 nA at ``tt`` and 1.43 uA at most at ``fs_hot_lv`` (run S), ``out`` is held
 within 2.3 mV of ground through its pull-down and the network's load, and the op-amp's inputs draw at most

@@ -389,9 +389,9 @@ crossing that it ran, so none is rated high.
 5. Cases of the drawn core, the model and the datasheet
 =======================================================
 
-The third reading found the cases below. Every binding row was met with the extracted core at the five
-corners when it was made; the cases are margins, views and claims. T7 concerns the model; it was built with
-the shutdown mode.
+The third reading found T1 to T8 below, and a later reading of the datasheet T9. Every binding row was met
+with the extracted core at the five corners when it was made; the cases are margins, views and claims. T7
+concerns the model; it was built with the shutdown mode.
 
 .. list-table::
    :header-rows: 1
@@ -491,6 +491,13 @@ the shutdown mode.
      - The test passes at tt (``make test`` in ``.ci/run``, 2026-12-25, commit bb481e6). The crossings and
        Monte Carlo records name commit 6604679, the extraction record bcc4f26 and the model's records 4f83923,
        each with no uncommitted changes (the three commits hold the same circuit, layout and benches).
+   * - T9
+     - Datasheet: 1 mV at 1.5 us after any 30 mV step (falling ones settle slower); ``en`` read cleanly
+       within 0.3 vdd of a rail.
+     - low
+     - Narrowed to rising steps; ``en`` driven to the rails.
+     - Sections 7.1, 7.4
+     - No bench runs either.
 
 6. Cases of the plan's last steps
 =================================
